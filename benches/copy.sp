@@ -1,0 +1,64 @@
+copy chain gain and phase
+.include cells/wurch_bias.spice
+.include cells/wurch_invert.spice
+.include cells/wurch_condition_p.spice
+.include cells/wurch_condition_n.spice
+
+* supplies
+vdd avdd 0 {vdd}
+vaux aux 0 {vdd}
+
+* reference current, and the buffer's own diode on the buffer leg
+iref aux ibias 10u
+rref aux ibias 10meg
+vbuffer aux buffer_top 0
+xbuffer_diode ibuf ibuf buffer_top aux sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* input from 50 ohm, reference gate
+vsource source 0 dc 0.9 ac 1 sin(0.9 0.4 9.53125meg)
+rsource source in 50
+vcm vcm 0 0.9
+
+* chain
+xbias avdd 0 ibias ibuf invert_bias cascode_in cascode_ref condition_pbias condition_nbias wurch_bias
+xinvert avdd 0 in vcm invert_bias cascode_in cascode_ref invert_p invert_n wurch_invert
+xfirst avdd 0 invert_p invert_n condition_pbias first_p first_n wurch_condition_p
+xsecond avdd 0 first_p first_n condition_nbias inbt inb wurch_condition_n
+
+* cancelling and dummy gates with their wiring
+cinb inb 0 150f
+cinbt inbt 0 150f
+
+.control
+set num_threads=1
+save in inb inbt first_p xfirst.drain_n xsecond.drain_n vdd#branch vbuffer#branch
+
+op
+let inb_dc_v = v(inb)
+let inbt_dc_v = v(inbt)
+let ibuf_ua = i(vbuffer)*1e6
+print inb_dc_v inbt_dc_v ibuf_ua
+
+* small signal at the tone
+ac lin 1 9.53125meg 9.53125meg
+let ratio = v(inb)/v(in)
+let copy_gain_db = db(ratio)
+let phase = cph(ratio)*180/pi - 180
+let copy_phase_deg = phase - 360*floor((phase + 180)/360)
+let copy_delay_ns = -copy_phase_deg/360/9.53125e6*1e9
+let follower_gain_p = mag(v(first_p)/v(xfirst.drain_n))
+let follower_gain_n = mag(v(inbt)/v(xsecond.drain_n))
+let ibuf_ripple_na = mag(i(vbuffer)/v(in))*0.4*1e9
+print copy_gain_db copy_phase_deg copy_delay_ns follower_gain_p follower_gain_n ibuf_ripple_na
+
+* full scale, last of four periods
+tran 0.1n 420n 0 0.2n
+fourier 9.53125meg v(inb) v(in)
+let copy_gain_tran_db = db(fourier11[1][1]/fourier12[1][1])
+let phase = fourier11[2][1] - fourier12[2][1] - 180
+let copy_phase_tran_deg = phase - 360*floor((phase + 180)/360)
+meas tran chain_current avg vdd#branch from=315n to=420n
+let chain_idd_ma = -chain_current*1e3
+print copy_gain_tran_db copy_phase_tran_deg chain_idd_ma
+.endc
+.end

@@ -1,0 +1,2 @@
+class MeasurementError(ValueError):
+    """A record or an argument that cannot give a trustworthy figure."""
