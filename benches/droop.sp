@@ -36,8 +36,8 @@ xnull nullhold 0 sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(x1.hold) v(x2.hold) v(nullhold)
+save v(x1.xcore.hold) v(x2.xcore.hold) v(nullhold)
 tran 10p 80n
-wrdata droop.txt v(x1.hold) v(x2.hold) v(nullhold)
+wrdata droop.txt v(x1.xcore.hold) v(x2.xcore.hold) v(nullhold)
 .endc
 .end

@@ -1,4 +1,4 @@
-WURCH whole circuit, held-sample SFDR at 1.09375 and 9.53125 MHz
+WURCH whole circuit, held-sample SFDR at 1.09375 MHz
 .include cells/wurch.spice
 
 vdd avdd 0 {vdd}
@@ -18,7 +18,7 @@ x1 avdd 0 in vcm ibias clk out wurch
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(avdd) v(out) v(clk) v(x1.phi) v(x1.phib) i(vdd)
+save v(avdd) v(out) v(clk) v(x1.xcore.phi) v(x1.xcore.phib) i(vdd)
 
 * 100 clocks for the buffer's bias filter to settle, then the 128-sample record
 * The default reltol of 1e-3 leaves charge errors at each hold edge that read as a -45 dBc
@@ -31,9 +31,9 @@ let supply = v(avdd)[0]
 let hi = 0.9*supply
 let mid = 0.5*supply
 let lo = 0.1*supply
-meas tran phi_fall trig v(x1.phi) val=$&hi fall=100 targ v(x1.phi) val=$&lo fall=100
-meas tran phi_edge when v(x1.phi)=$&mid fall=100
-meas tran phib_edge when v(x1.phib)=$&mid rise=100
+meas tran phi_fall trig v(x1.xcore.phi) val=$&hi fall=100 targ v(x1.xcore.phi) val=$&lo fall=100
+meas tran phi_edge when v(x1.xcore.phi)=$&mid fall=100
+meas tran phib_edge when v(x1.xcore.phib)=$&mid rise=100
 meas tran supply_avg avg i(vdd) from=5u to=11.45u
 let phi_fall_ns = phi_fall*1e9
 let phi_skew_ps = (phib_edge - phi_edge)*1e12
@@ -41,9 +41,5 @@ let idd_ma = -supply_avg*1e3
 echo "idd_ma = $&idd_ma"
 echo "phi_fall_ns = $&phi_fall_ns"
 echo "phi_skew_ps = $&phi_skew_ps"
-
-alter @vsig[sin] = [ 0.9 0.4 9.53125meg ]
-tran 25p 11.45u
-wrdata sim_9m5.txt v(out) v(clk)
 .endc
 .end

@@ -8,8 +8,12 @@ import meas
 SETTLING_CLOCKS = 100
 SAMPLES = 128
 
+# record, cycles in the record, figure
+TONES = {"1m1": ("sim_1m1.txt", 7, "sfdr_dbc"), "9m5": ("sim_9m5.txt", 61, "sfdr_dbc")}
+
 run = Path(os.environ.get("SIGNOFF_DIR", "."))
-for name, cycles, figure in (("sim_1m1.txt", 7, "sfdr_dbc"), ("sim_9m5.txt", 61, "sfdr_9m5_dbc")):
+for tone in sys.argv[1:]:
+    name, cycles, figure = TONES[tone]
     record = meas.read_wrdata(run / name, ("v(out)", "v(clk)"))
     held = meas.held_samples(record[record.scale], record["v(out)"], record["v(clk)"],
                              before=0.5e-9, skip=SETTLING_CLOCKS, count=SAMPLES)

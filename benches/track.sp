@@ -1,12 +1,7 @@
-track path: clock sharpener, gates and hold buffer
-.include cells/wurch_clock.spice
-.include cells/wurch_gates.spice
-.include cells/wurch_buffer.spice
+track path: the core (clock sharpener, gates, hold capacitor and buffer) with ideal copies
+.include cells/wurch_core.spice
 
-* supplies, split to read each block's current
 vdd avdd 0 {vdd}
-vclkdd avdd clkdd 0
-vbufdd avdd bufdd 0
 
 * clock through 200 ohm with 1 ns edges, high is track
 * starts in track, falling edges at 24.5 and 74.5 ns
@@ -27,13 +22,11 @@ rinbt inbts inbt 300
 ibuf ibuf 0 20u
 xdac out 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
-xclock clkdd 0 clk phi phib wurch_clock
-xgates avdd 0 in inb inbt phi phib hold wurch_gates
-xbuffer bufdd 0 hold out ibuf wurch_buffer
+x1 avdd 0 in inb inbt clk ibuf out wurch_core
 
 .control
 set num_threads=1
-save avdd phi phib hold in out vclkdd#branch vbufdd#branch
+save avdd x1.phi x1.phib x1.hold in out vdd#branch
 option reltol=1e-5 vntol=1e-7 abstol=1e-13
 
 op
@@ -48,24 +41,22 @@ set v10 = $&v10
 
 * edges and currents at mid-scale, second hold edge
 tran 5p 100n 0 10p
-meas tran phi_fall_s trig v(phi) val=$v90 fall=2 targ v(phi) val=$v10 fall=2
-meas tran phi_mid when v(phi)=$v50 fall=2
-meas tran phib_mid when v(phib)=$v50 rise=2
-meas tran clock_i avg vclkdd#branch from=50n to=100n
-meas tran buffer_i avg vbufdd#branch from=50n to=100n
-meas tran hold_mid find v(hold) at=79.5n
+meas tran phi_fall_s trig v(x1.phi) val=$v90 fall=2 targ v(x1.phi) val=$v10 fall=2
+meas tran phi_mid when v(x1.phi)=$v50 fall=2
+meas tran phib_mid when v(x1.phib)=$v50 rise=2
+meas tran core_i avg vdd#branch from=50n to=100n
+meas tran hold_mid find v(x1.hold) at=79.5n
 meas tran in_mid find v(in) at=79.5n
 let phi_fall_ns = phi_fall_s*1e9
 let skew_ps = (phib_mid-phi_mid)*1e12
-let clock_idd_ma = clock_i*1e3
-let buffer_idd_ma = buffer_i*1e3
+let core_idd_ma = -core_i*1e3
 let pedestal_0v9_mv = (hold_mid-in_mid)*1e3
-print phi_fall_ns skew_ps clock_idd_ma buffer_idd_ma pedestal_0v9_mv
+print phi_fall_ns skew_ps core_idd_ma pedestal_0v9_mv
 
 * pedestal 5 ns after the edge, out just before the next track edge
 alter vin dc=0.5
 tran 5p 100n 0 10p
-meas tran hold_low find v(hold) at=79.5n
+meas tran hold_low find v(x1.hold) at=79.5n
 meas tran in_low find v(in) at=79.5n
 meas tran out_at_0v5 find v(out) at=99n
 let pedestal_0v5_mv = (hold_low-in_low)*1e3
@@ -73,7 +64,7 @@ print pedestal_0v5_mv
 
 alter vin dc=1.3
 tran 5p 100n 0 10p
-meas tran hold_high find v(hold) at=79.5n
+meas tran hold_high find v(x1.hold) at=79.5n
 meas tran in_high find v(in) at=79.5n
 meas tran out_at_1v3 find v(out) at=99n
 let pedestal_1v3_mv = (hold_high-in_high)*1e3
@@ -84,7 +75,7 @@ print pedestal_1v3_mv
 alter @vclk[pulse] = [ $vsupply 0 24n 1n 1n 1 2 ]
 tran 5p 50n 0 10p
 let tc = time-39e-9
-let vc = v(hold)-v(in)
+let vc = v(x1.hold)-v(in)
 let tv = tc*vc
 let tt = tc*tc
 meas tran mean_t avg tc from=29.5n to=48.5n

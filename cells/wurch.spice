@@ -8,9 +8,7 @@ xinvert avdd avss in vcm invert_bias cascode_in cascode_ref invert_p invert_n wu
 xcondition1 avdd avss invert_p invert_n condition_pbias condition1_p condition1_n wurch_condition_p
 xcondition2 avdd avss condition1_p condition1_n condition_nbias inbt inb wurch_condition_n
 
-* sampler
-xclock avdd avss clk phi phib wurch_clock
-xgates avdd avss in inb inbt phi phib hold wurch_gates
-xbuffer avdd avss hold out ibuf wurch_buffer
-xwires avdd avss in hold inb inbt phi phib out wurch_wires
+* sampler: gates, clock sharpener, hold capacitor and buffer
+xcore avdd avss in inb inbt clk ibuf out wurch_core
+xwires avdd avss in inb inbt out wurch_wires
 .ends

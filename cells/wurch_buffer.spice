@@ -9,13 +9,24 @@ xrefc ibuf ibuf ref avdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=2 ad=5.8 as=
 
 * mirror gate filter
 xrf ibuf gate avss sky130_fd_pr__res_high_po w=0.35 l=150 $ about 150 kohm
-xcf gate avdd sky130_fd_pr__cap_mim_m3_1 w=63 l=63 $ 8 pF, corner near 0.1 MHz
+* 8 pF, corner near 0.1 MHz, drawn as nine 21 um units because the MIM generator stops at 30 um
+xcf1 gate avdd sky130_fd_pr__cap_mim_m3_1 w=21 l=21
+xcf2 gate avdd sky130_fd_pr__cap_mim_m3_1 w=21 l=21
+xcf3 gate avdd sky130_fd_pr__cap_mim_m3_1 w=21 l=21
+xcf4 gate avdd sky130_fd_pr__cap_mim_m3_1 w=21 l=21
+xcf5 gate avdd sky130_fd_pr__cap_mim_m3_1 w=21 l=21
+xcf6 gate avdd sky130_fd_pr__cap_mim_m3_1 w=21 l=21
+xcf7 gate avdd sky130_fd_pr__cap_mim_m3_1 w=21 l=21
+xcf8 gate avdd sky130_fd_pr__cap_mim_m3_1 w=21 l=21
+xcf9 gate avdd sky130_fd_pr__cap_mim_m3_1 w=21 l=21
 
 * the filter capacitor is large because xsrcc couples each step of out onto the gate, and the
 * slow recovery of that kick reaches hold through the follower gate as droop
 
 * cascoded source, 15 times the reference
-xsrc mid gate avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=150 l=1 nf=30 ad=21.75 as=23.2 pd=158.7 ps=169.28 $ 15 units of xref
-xsrcc out gate mid avdd sky130_fd_pr__pfet_g5v0d10v5 w=600 l=0.5 nf=30 ad=87 as=92.8 pd=608.7 ps=649.28 $ 15 units of xrefc, holds 0.3 mA down to 0.3 V across the pair
+* the 30 um fingers of xsrc fall in another model bin than the 5 um fingers of xref, so the
+* copy ratio spans 13.8 to 15.3 over the corners instead of 15.0 to 15.4
+xsrc mid gate avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=150 l=1 nf=5 ad=26.1 as=26.1 pd=181.74 ps=181.74 $ 15 times xref in width
+xsrcc out gate mid avdd sky130_fd_pr__pfet_g5v0d10v5 w=600 l=0.5 nf=20 ad=95.7 as=87 pd=666.38 ps=605.8 $ 15 times xrefc, holds 0.3 mA down to 0.3 V across the pair
 
 .ends

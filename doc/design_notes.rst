@@ -78,3 +78,80 @@ The first whole-circuit run read 45 dBc at typical, all of it second harmonic, w
 path alone read 72 dBc. The difference was ngspice's default reltol of 1e-3, which leaves a
 charge error at each hold edge that follows the signal. At reltol 1e-4 with vntol 1e-7 and
 abstol 1e-13 the track path reads the same 72 dBc as at 1e-5, and the sim bench runs there.
+
+Coupling of the generator's source and drain straps
+---------------------------------------------------
+
+The PDK's Magic generator puts metal1 on every source and drain strip of a multi-finger device
+by default, and Magic extracts 0.556 fF a finger between the strips of a 6/0.5 um
+nfet_g5v0d10v5, 5.6 fF for the ten fingers of a sampling NMOS. That alone would put the raw
+feedthrough near -46 dB and the cancelled figure within 2 dB of the limit at ff. The gates are
+therefore drawn with a gate-tied metal1 comb, 0.14 um wide, over the middle of every finger
+between the strips. The comb joins the two rows of gate contacts, so it also straps the gate.
+The source and drain straps cross the fingers on metal2 near opposite ends of the strips.
+Extraction of the core (``signoff run signoff/wurch_core.toml``) gives 3.31 fF from in to hold
+and 3.27 fF from inb to hold, PMOS included. The local-interconnect strips alone account for
+about 2.2 fF of that.
+
+MIM spacing to the hold riser
+-----------------------------
+
+The first placement ran the hold riser on metal3 within 0.5 um of the hold capacitor's metal3
+bottom plate, which breaks the 1.2 um spacing between a MIM bottom plate and other metal3 and
+the 1.34 um spacing from the capacitor layer. The capacitor was moved west and flipped, so
+that its bottom-plate contact strip faces away from the riser, and hold reaches the top plate
+on metal4 from above.
+
+Filter capacitor larger than the MIM generator
+----------------------------------------------
+
+The generator draws cap_mim_m3_1 up to 30 x 30 um, and the buffer's mirror-gate filter was a
+single 63 x 63 um capacitor in the schematic. It is now nine 21 x 21 um units in parallel (8.08
+pF against 7.99 pF), in the schematic and in the layout.
+
+Mirror ratio and finger width
+-----------------------------
+
+The buffer's current source was drawn with 30 um fingers to keep the extracted device count
+down, while its reference has 5 um fingers. The two fall in different model bins, and the
+copy ratio moved from 15.0 to 15.4 over the corners to 13.8 to 15.3. The buffer current
+moves with it by up to 8 % at the worst corner, which the bandwidth and droop rows absorb.
+
+Run time of the extracted circuit
+---------------------------------
+
+Magic extracts one device a finger, so the whole circuit grew from 58 to 175 MOS, and one sim
+run of both tones took 18 min at tt with other runs sharing the machine. The 9.53125 MHz tone
+is now a bench of its own (sim_9m5), and the mid-rail sampler and the null case moved from the
+feedthrough bench to feedthrough_reference, so that each of the 30 mismatch samples simulates
+one circuit.
+
+Phi edge after extraction
+-------------------------
+
+The drawn clock sharpener slowed the phi fall from 33 to 40 ps on the schematic to 43 ps at tt,
+46 ps at tt and 3.0 V and 52 ps at ff in the whole circuit, and 57 ps at ff and 3.0 V. Removing
+all of phi's routing would have gained under 1 ps, so the cause is the extracted devices' own
+strap and junction capacitance on a2 and phi. The a2 rise limited the fall: xa2p went from 60
+to 140 um, xa1n from 20 to 30 um to drive it, and xa3p from 30 to 20 um to unload a2. xb1n
+went from 2.5 to 3.3 um, because the drawn b1 net had moved the skew from 4 to 19 ps. The sim
+bench now reads a fall of 29 to 44 ps and a skew of 7 to 17 ps at every corner and at ff and
+3.0 V.
+
+The faster edge moved SFDR at 1.09375 MHz from 75.0 to 68.2 dBc at tt, where the largest spur
+is now the fourth harmonic, and from 72.1 to 68.0 dBc at ff and 3.0 V. ss went from 63.7 to
+62.3 dBc and ff from 62.0 to 63.2 dBc, both set by the second harmonic. Every SFDR row keeps
+at least 4 dB of margin. The cause of the fourth harmonic at tt has not been found.
+
+Crossings
+---------
+
+Before the core was drawn, ``make crossings`` on the schematic found every block working at
+every crossing. Its only misses were phi falls of 47.6 ps at ss, 3.0 V, 125 C and 45.0 ps at
+ff, 3.0 V, 125 C, against the 45 ps that the pedestal curvature allows. The copy gain spanned
+-1.43 to +1.35 dB and the phase -3.2 to +0.6 degrees, droop was at most 2.4 uV/ns and bandwidth
+at least 226 MHz. With the drawn core and the resized phi path, ``runs/crossings.txt`` holds the
+same benches on the extraction. The phi fall is 46.0 ps at ss, 3.0 V, 125 C and at most 44 ps
+elsewhere. A sim run at that crossing (``signoff sim signoff/wurch.toml sim --corner ss_3v0_m40
+--at vdd=3.0 --at temp=125``) gives 66.98 dBc and a fall of 46.3 ps, so the slower edge costs no
+row there and the case is not kept as a row.

@@ -64,8 +64,8 @@ of the specification was changed by any of them.
      - medium
      - The couplings come from the planned finger layout with their source, and schematic
        feedthrough figures are labelled as estimates.
-     - ``feedthrough_nocancel_db`` on the schematic now; on the extracted core once it is drawn
-       (listed in ``signoff/pending``).
+     - ``feedthrough_nocancel_db`` on the extracted core, -51.4 dB at tt against -57.2 dB on the
+       schematic's estimate.
    * - R8
      - Followers with their body on avss have a gain of 0.75 to 0.80 that moves 0.3 to 0.6 dB
        with supply and corner, the whole copy-gain budget.
@@ -126,3 +126,82 @@ checked with the shortest run that shows it.
        1.57 fF a gate with a gate-tied metal1 shield, and the copy gain is printed at every
        corner.
      - ``copy_gain_db`` and ``copy_phase_deg`` printed by the feedthrough bench at every corner.
+
+Review of the drawn core
+------------------------
+
+The plan for drawing the core was reviewed against the generator's geometry and Magic's
+extraction rules, and the whole circuit as built was reviewed from its netlists, benches and
+one clean-clone run. The figures named below are from the sign-off run recorded in the README
+unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - A cancelling gate fed from inbt cannot fail on the schematic, because the coupling there
+       is a capacitor on the net inb and stays when the gate is moved.
+     - high
+     - The fault swaps inb and inbt on the ``wurch_core`` instance of the top, which the
+       extracted core turns into real coupling from the true copy.
+     - The ``cancel_from_true_output`` fault of ``signoff/wurch.toml``, caught by the
+       feedthrough row at -45.7 to -45.3 dB over the three corners.
+   * - D2
+     - Magic extracts one device a finger, so the simulated circuit grows about threefold and
+       one run of both tones could near the 30-minute limit of a run.
+     - high
+     - One extracted run of both tones was timed first (18 min at tt with other runs sharing
+       the machine). The 9.53125 MHz tone became the bench ``sim_9m5``, and the mid-rail
+       sampler and the null case moved to ``feedthrough_reference``.
+     - The CPU time of each bench in the README and the wall time of the clean-clone CI run.
+   * - D3
+     - The generator keeps metal1 on every source and drain strip, about 5.6 fF a gate, which
+       would leave the cancelled figure 2 dB inside the limit at ff.
+     - medium
+     - The gates carry a gate-tied metal1 comb between the strips and strap source and drain
+       on metal2. ``wurch_wires`` no longer holds couplings of nets inside the core. Extraction
+       gives 3.31 fF from in to hold and 3.27 fF from inb to hold.
+     - ``feedthrough_nocancel_db`` at every corner: -51.4, -52.2 and -50.6 dB at tt, ss and ff.
+   * - D4
+     - A reference sampler or track bench built from separate blocks loses every coupling once
+       the core is drawn.
+     - medium
+     - The mid-rail sampler of ``feedthrough_reference`` and the track bench instantiate
+       ``wurch_core``.
+     - ``feedthrough_nocancel_db`` of ``feedthrough_reference`` at -51.4 dB at tt, which is the
+       3.3 fF coupling against the 1 pF hold capacitor and its wiring.
+   * - D5
+     - A copy-chain fault moves model and transistors together, so agreement alone cannot show
+       that the model moved.
+     - medium
+     - The rule stands in the fault's entry of ``signoff/pending`` and is built with the model.
+     - Not built yet. Listed in ``signoff/pending``.
+   * - L1
+     - A halved invert load lowers the copy gain by 6 dB and leaves feedthrough near -63 dB,
+       a pass.
+     - medium
+     - The copy-chain fault must move the copy gain by a factor of 2 or more, or flip its sign.
+     - Not built yet. Listed in ``signoff/pending``.
+   * - L2
+     - The largest spur of the typical schematic record was bin 1 (-77.7 dBc), a drift of the
+       held samples while the buffer's bias filter settles (about 1.4 us), not a harmonic.
+     - low
+     - The README says which spur sets each SFDR figure. The settling after power-up and
+       after a step is a datasheet figure.
+     - The README's results. The datasheet is listed in ``signoff/pending``.
+   * - L3
+     - The phi fall was tuned to 30 to 45 ps on the schematic, and routing and device
+       parasitics slow it once the clock sharpener is drawn.
+     - medium
+     - After extraction the phi path was resized (xa2p from 60 to 140 um, xa1n from 20 to 30 um,
+       xa3p from 30 to 20 um) and xb1n widened from 2.5 to 3.3 um for the skew. The design
+       notes give the runs.
+     - ``phi_fall_ns`` and ``phi_skew_ps`` printed by the sim bench at every corner
+       (falls of 33, 29 and 42 ps and skews of 10, 7 and 17 ps at tt, ss and ff, and 44 ps at ff
+       and 3.0 V).

@@ -22,39 +22,61 @@ Section II.B, adapted to bulk CMOS with 5 V devices.
 
 ## Results
 
-Every figure below is from the schematic: transistors of the kit, junction areas on every
-device and the estimated wire loads of `cells/wurch_wires.spice`. The core is not drawn yet,
-so no figure is from an extracted layout, and the rows that the specification places on the
-extracted core are judged on the schematic for now and stay open in `signoff/pending`.
-Schematic feedthrough rests on the wire estimate of the gate couplings (1.57 fF a gate), because
-the kit's models give an off device almost no drain-source capacitance.
+The figures below come from one `signoff run signoff/wurch.toml` and one
+`signoff run signoff/wurch_core.toml` of this landing, the runs that CI repeats. In every bench
+the core (gates, clock sharpener, hold capacitor and buffer) is Magic's extraction of the drawn
+layout, with capacitance only, and the copy chain, the bias and the wire estimates of
+`cells/wurch_wires.spice` outside the core are the schematic. signoff's own table calls such a
+row "met on the schematic", because part of its netlist is schematic. The column "schematic"
+repeats the figure of the first landing, whose core was the schematic with estimated gate
+couplings of 1.57 fF a gate.
 
-The figures come from one `signoff run signoff/wurch.toml` of the schematic (the run behind
-the first landing). Each row names the bench that printed it.
+| Figure | Limit | tt_3v3_25 | ss_3v0_m40 | ff_3v6_125 | Bench | Schematic (tt/ss/ff) |
+|---|---|---|---|---|---|---|
+| feedthrough at hold, 9.53125 MHz (dB) | -60 or less | -83.2 | -70.3 | -66.8 | feedthrough | -87.4 / -75.2 / -73.2 |
+| feedthrough, worst of 30 mismatch samples (dB) | -52 or less | -80.3 | | | feedthrough | -83.9 |
+| feedthrough at out (dB) | | -83.2 | -70.4 | -67.1 | feedthrough | -87.2 / -75.3 / -73.6 |
+| feedthrough, .ac in hold (dB) | | -81.0 | -69.0 | -67.9 | feedthrough | -84.5 / -74.7 / -74.3 |
+| copy gain, inb against in (dB) | | +0.15 | +1.14 | -1.28 | feedthrough | +0.15 / +1.13 / -1.28 |
+| copy phase error (degrees) | | -1.41 | +0.34 | -3.14 | feedthrough | -1.37 / +0.38 / -3.08 |
+| feedthrough, cancelling input on mid-rail (dB) | | -51.4 | -52.2 | -50.6 | feedthrough_reference | -57.2 / -58.1 / -56.3 |
+| feedthrough null case, DC input (dB) | -80 or less | -111.8 | -119.1 | -105.4 | feedthrough_reference | -112.9 / -120.2 / -105.9 |
+| SFDR at 1.09375 MHz (dBc) | 58 or more | 68.2 | 62.3 | 63.2 | sim | 77.7 / 65.2 / 64.5 |
+| SFDR at 1.09375 MHz, ff, 125 C, 3.0 V (dBc) | 58 or more | | | 68.0 | sim | 72.0 |
+| largest spur at 1.09375 MHz (bin of 64) | | 28 | 14 | 14 | sim | 1 / 14 / 14 |
+| SFDR at 9.53125 MHz (dBc) | 58 or more, stretch | 66.4 | 59.0 | 68.4 | sim_9m5 | 67.6 / 60.7 / 65.5 |
+| supply current (mA) | 2.5 or less at tt | 1.28 | 1.23 | 1.34 | sim | 1.27 / 1.22 / 1.33 |
+| phi fall time at the sampling gate (ns) | | 0.033 | 0.029 | 0.042 | sim | 0.034 / 0.031 / 0.041 |
+| phib rise less phi fall (ps) | | 10 | 7 | 17 | sim | 4 / 2 / 11 |
+| droop at 125 C, larger of 0.5 V and 1.3 V (uV/ns) | 10 or less | 4.08 | 4.55 | 3.86 | droop | 2.03 / 2.26 / 2.06 |
+| droop null case (uV/ns) | 20 dB below 10 | 3e-11 | 3e-11 | 3e-11 | droop | 3e-11 |
+| track bandwidth, source to out (MHz) | 150 or more | 265 | 272 | 250 | bandwidth | 301 / 305 / 288 |
+| track bandwidth of the core alone (MHz) | 150 or more | 262 | 270 | 245 | bandwidth of wurch_core | |
 
-| Figure | Limit | tt_3v3_25 | ss_3v0_m40 | ff_3v6_125 | Bench |
-|---|---|---|---|---|---|
-| feedthrough at hold, 9.53125 MHz (dB) | -60 or less | -87.4 | -75.2 | -73.2 | feedthrough |
-| feedthrough, worst of 30 mismatch samples (dB) | -52 or less | -83.9 | | | feedthrough |
-| feedthrough at out (dB) | | -87.2 | -75.3 | -73.6 | feedthrough |
-| feedthrough, cancelling input on mid-rail (dB) | | -57.2 | -58.1 | -56.3 | feedthrough |
-| feedthrough null case, DC input (dB) | 20 dB below -60 | -112.9 | -120.2 | -105.9 | feedthrough |
-| feedthrough, .ac in hold (dB) | | -84.5 | -74.7 | -74.3 | feedthrough |
-| copy gain, inb against in (dB) | | +0.15 | +1.13 | -1.28 | feedthrough |
-| copy phase error (degrees) | | -1.37 | +0.38 | -3.08 | feedthrough |
-| SFDR at 1.09375 MHz (dBc) | 58 or more | 77.7 | 65.2 | 64.5 | sim |
-| SFDR at 1.09375 MHz, ff, 125 C, 3.0 V (dBc) | 58 or more | | | 72.0 | sim |
-| SFDR at 9.53125 MHz (dBc) | | 67.6 | 60.7 | 65.5 | sim |
-| supply current (mA) | 2.5 or less at tt | 1.27 | 1.22 | 1.33 | sim |
-| phi fall time at the sampling gate (ns) | | 0.034 | 0.031 | 0.041 | sim |
-| phib rise less phi fall (ps) | | 4 | 2 | 11 | sim |
-| droop at 125 C, larger of 0.5 V and 1.3 V (uV/ns) | 10 or less | 2.03 | 2.26 | 2.06 | droop |
-| droop null case (uV/ns) | 20 dB below 10 | 3e-11 | 3e-11 | 3e-11 | droop |
-| track bandwidth, source to out (MHz) | 150 or more | 301 | 305 | 288 | bandwidth |
-
+The tone's bin is 7, so bin 14 is the second harmonic. At tt the largest spur is bin 28 (the
+fourth harmonic, -68.2 dBc), where the schematic's was bin 1 (-77.7 dBc), a drift of the held
+samples while the buffer's bias filter still settled. The stretch rows of the specification
+are feedthrough of -66 dB, met at every corner, and SFDR of 64 dBc, missed at ss and ff.
 Droop is judged at 125 C at every corner, so its columns are tt, ss and ff transistors at
 125 C. Hold falls at both input levels. The copy chain keeps every device at least 0.13 V
 above its Vdsat over the input range at the eight extremes (`runs/headroom.txt`).
+
+## Layout
+
+![wurch_core layout](doc/wurch_core.png)
+
+The core is drawn by `layout/wurch_core.tcl` in Magic from the PDK's device generators, and
+`layout/picture.py` draws `doc/wurch_core.png` from its GDS with KLayout. It covers 12,632 um2
+and extracts to 1,310 fF of wiring capacitance (`wurch_core.area_um2` and
+`wurch_core.wiring_fF` of `signoff run signoff/wurch_core.toml`), and to 148 MOS, one a finger.
+
+| Pair | How it is drawn |
+|---|---|
+| sampling and cancelling gates | mirror images about the hold axis, equal fingers, straps and gate-tied metal1 comb; in enters on the west edge and inb on the east edge at one height, and neither runs beside hold. Extraction gives 3.31 fF from in to hold and 3.27 fF from inb to hold |
+| cancelling and dummy gates | the dummy is a copy of the cancelling gate, placed above it |
+| hold capacitor | below the sampling gate, top plate on hold, bottom plate on avss, no route over it |
+| phi and phib | side by side on metal3 from the clock sharpener to the sampling gate, about 20 and 18 um long |
+| buffer mirror | reference device beside the source device, fingers in the same orientation, all in one n-well on avdd |
 
 ## Ports
 
@@ -79,55 +101,73 @@ above its Vdsat over the input range at the eight extremes (`runs/headroom.txt`)
 | `wurch_gates` | sampling gate (NMOS 60/0.5, PMOS 4/0.5), equal cancelling and dummy gates, 1 pF hold capacitor |
 | `wurch_clock` | inverter chain from clk to phi (four inversions) and phib (three), delay-matched |
 | `wurch_buffer` | PMOS follower with its n-well on out, cascoded 0.3 mA source, filtered mirror gate |
-| `wurch_wires` | estimated wire loads and gate couplings of the schematic |
+| `wurch_core` | the drawn core: `wurch_gates`, `wurch_clock` and `wurch_buffer`, with hold, phi and phib as inner nets |
+| `wurch_wires` | estimated wire loads of the routes outside the core |
 | `wurch` | top level |
 
 ## Operation
 
-The project needs ngspice 45, the SKY130 PDK (sky130A under `$PDK_ROOT`), Python 3.11 with
-NumPy and pytest, and the sign-off tool `signoff`, which judges every figure against the
+The project needs ngspice 45, Magic, the SKY130 PDK (sky130A under `$PDK_ROOT`), Python 3.11
+with NumPy and pytest, and the sign-off tool `signoff`, which judges every figure against the
 specification's limits. The last line of `signoff run` is its verdict, and only SIGNOFF PASS
 is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 Two commands set up and run everything on a fresh machine:
 
 ```
-make sim CORNER=tt_3v3_25        # whole circuit, 128 held samples, SFDR at both tones
-make test                        # measurement tests, signoff run, and the pending list
+make sim CORNER=tt_3v3_25        # draws the core, then the whole circuit, 128 held samples at each tone
+make test                        # measurement tests, the core's drawing, signoff run, and the pending list
 ```
 
-`.ci/run` installs the Python packages into `build/venv` and calls `make test`. Other targets
-are `make feedthrough CORNER=...`, `make droop CORNER=...`, `make bandwidth CORNER=...` and
-`make headroom`, which records the least Vds - Vdsat of the copy chain at the eight extremes
-of process, supply and temperature in `runs/headroom.txt`. Corners are tt_3v3_25, ss_3v0_m40
-(resistors and capacitors high) and ff_3v6_125 (low).
+`.ci/run` installs the Python packages into `build/venv` and calls `make test`, which draws the
+core from its script before `signoff run` of `signoff/wurch_core.toml` and `signoff/wurch.toml`.
+Other targets:
+
+| Target | What it does |
+|---|---|
+| `make layout-gds` | draws the core into `build/layout/wurch_core.gds` |
+| `make layout` | draws the core and its picture, runs `signoff run signoff/wurch_core.toml` (DRC in KLayout and Magic, LVS, extraction, the core's bandwidth row), then the sim and feedthrough benches on the extraction at `CORNER` |
+| `make feedthrough`, `make droop`, `make bandwidth` | one bench at `CORNER` |
+| `make headroom` | least Vds - Vdsat of the copy chain at the eight extremes of process, supply and temperature, schematic, into `runs/headroom.txt` |
+| `make crossings` | the copy, track, droop and bandwidth benches once at the crossings that the corners leave out (ff and ss at 3.0 V and 3.6 V with -40 C and 125 C, and tt transistors with resistors and capacitors both low or both high at -40, 25 and 125 C), into `runs/crossings.txt`, failures too |
+
+Corners are tt_3v3_25, ss_3v0_m40 (resistors and capacitors high) and ff_3v6_125 (low).
 
 ## Benches
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| `sim` | whole circuit, 100 settling clocks and 128 held samples at 20 MS/s, 1.09375 MHz then 9.53125 MHz at 0.8 Vpp, reltol 1e-4 | `sfdr_dbc`, `sfdr_9m5_dbc`, `idd_ma`, `phi_fall_ns`, `phi_skew_ps` |
-| `feedthrough` | clk held low after one track phase, 9.53125 MHz at 0.8 Vpp. A second sampler has its cancelling input on mid-rail, a third circuit takes a DC input as the null case, and an .ac run in hold checks the figure | `feedthrough_db`, `feedthrough_out_db`, `feedthrough_nocancel_db`, `feedthrough_floor_db`, `feedthrough_ac_db`, `copy_gain_db`, `copy_phase_deg` |
+| `sim` | whole circuit, 100 settling clocks and 128 held samples at 20 MS/s, 1.09375 MHz at 0.8 Vpp, reltol 1e-4 | `sfdr_dbc`, `idd_ma`, `phi_fall_ns`, `phi_skew_ps` |
+| `sim_9m5` | the same at 9.53125 MHz | `sfdr_dbc` |
+| `feedthrough` | whole circuit, clk held low after one track phase, 9.53125 MHz at 0.8 Vpp, and an .ac run in hold as a cross-check | `feedthrough_db`, `feedthrough_out_db`, `feedthrough_ac_db`, `copy_gain_db`, `copy_phase_deg` |
+| `feedthrough_reference` | the same stimulus on a core whose cancelling input sits on mid-rail, and a whole circuit on a DC input as the null case | `feedthrough_nocancel_db`, `feedthrough_floor_db` |
 | `droop` | in at 0.5 V and 1.3 V, one hold edge, slope of hold 5 to 24 ns after it; a lone 1 pF capacitor is the null case | `droop_uv_per_ns` (larger magnitude), `droop_null_uv_per_ns` |
 | `bandwidth` | AC from the source to out, clk held high, in at 0.9 V | `f3db_mhz` |
+| `bandwidth` of `signoff/wurch_core.toml` | the core alone from a 50 ohm source, clk high through 200 ohm, 20 uA from ibuf, inb and inbt at half the supply through 300 ohm, 1 pF on out | `f3db_mhz` |
 | `copy` | copy chain alone, 150 fF on inb and inbt | copy gain and phase |
-| `track` | clock, gates and buffer alone, with ideal copies on inb and inbt | phi fall, skew, pedestals, bandwidth, droop |
+| `track` | the core with ideal copies on inb and inbt | phi fall, skew, pedestals, bandwidth, droop |
 
 Held samples are read from out 0.5 ns before each rising clock edge. Feedthrough is the ratio
 of the tone amplitudes of a least-squares fit of offset, slope and the known tone, so that droop
 does not leak into it. Both measurements are in `meas/`, with tests in `tests/`.
 
-Every schematic run keeps the gate couplings of `wurch_wires`, the mismatch samples of the
-feedthrough row too. They are removed only where the extracted core is instantiated in their
-place.
+Every bench of `signoff/wurch.toml` simulates the core from its extraction, the 30 mismatch
+samples of the feedthrough row included, so the couplings across the off gates are those of
+the drawn layout. `wurch_wires` holds estimates only for the routes outside the core. A run
+with `--schematic` has no coupling onto hold at all and says nothing about feedthrough. The
+`copy` and `track` benches have no row, so `signoff run` leaves them out, and `make crossings`
+runs them.
 
-The CPU time of one run of each bench at one corner, one ngspice thread, is about 8.5 minutes
-for sim (two tones of 228 clocks at reltol 1e-4), 50 s for feedthrough, 7 s for droop and 2 s
-for bandwidth. A whole `signoff run` takes 12 minutes on 8 cores, most of it in the four sim
-runs and the 33 feedthrough runs.
+The CPU time of one run of each bench at tt_3v3_25 on the extracted core, one ngspice thread,
+measured with `signoff sim ... --corner tt_3v3_25 --samples 0` in this landing's tree, is
+about 9 minutes for sim (228 clocks at reltol 1e-4), 8.4 minutes for sim_9m5, 45 s for
+feedthrough, 82 s for feedthrough_reference, 19 s for droop and 3 s for each bandwidth bench.
+A whole `signoff run signoff/wurch.toml` took 17 minutes on 8 cores, most of it in the seven sim
+runs and the 33 feedthrough runs, and `signoff run signoff/wurch_core.toml` takes 12 s.
 
 ## Documents
 
-- `doc/design_review.rst`: findings of the design review and the runs that cover them.
+- `doc/design_review.rst`: findings of the design reviews and the runs that cover them.
+- `doc/wurch_core.png`: the drawn core, made by `layout/picture.py`.
 - `doc/design_notes.rst`: design failures met so far, with cause and fix.
 - `signoff/pending`: every row not met, with its best figure, and every part not built yet.
