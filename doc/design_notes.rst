@@ -120,7 +120,7 @@ moves with it by up to 8 % at the worst corner, which the bandwidth and droop ro
 Run time of the extracted circuit
 ---------------------------------
 
-Magic extracts one device a finger, so the whole circuit grew from 58 to 175 MOS, and one sim
+Magic extracts one device a finger, so the whole circuit grew from 58 to 183 MOS, and one sim
 run of both tones took 18 min at tt with other runs sharing the machine. The 9.53125 MHz tone
 is now a bench of its own (sim_9m5), and the mid-rail sampler and the null case moved from the
 feedthrough bench to feedthrough_reference, so that each of the 30 mismatch samples simulates
@@ -138,10 +138,22 @@ went from 2.5 to 3.3 um, because the drawn b1 net had moved the skew from 4 to 1
 bench now reads a fall of 29 to 44 ps and a skew of 7 to 17 ps at every corner and at ff and
 3.0 V.
 
-The faster edge moved SFDR at 1.09375 MHz from 75.0 to 68.2 dBc at tt, where the largest spur
-is now the fourth harmonic, and from 72.1 to 68.0 dBc at ff and 3.0 V. ss went from 63.7 to
-62.3 dBc and ff from 62.0 to 63.2 dBc, both set by the second harmonic. Every SFDR row keeps
-at least 4 dB of margin. The cause of the fourth harmonic at tt has not been found.
+With the sim bench's reltol of 1e-4, the faster edge moved SFDR at 1.09375 MHz from 75.0 to
+68.2 dBc at tt, where the largest spur became the fourth harmonic, and from 72.1 to 68.0 dBc at
+ff and 3.0 V. ss went from 63.7 to 62.3 dBc and ff from 62.0 to 63.2 dBc, both set by the
+second harmonic. Every SFDR row keeps at least 4 dB of margin.
+
+SFDR tolerance on the extracted core
+------------------------------------
+
+The sim bench's reltol of 1e-4 was chosen on the schematic, where it read the same as 1e-5. On
+the extracted core it does not settle the figure. Reruns of the sim bench at tt outside CI,
+with only reltol changed, read 76.4 dBc at 5e-5 and 75.8 dBc at 2e-5 with the resized clock
+(68.2 dBc at 1e-4), and 79.5 and 79.8 dBc with the first drawn clock. At ff and 3.0 V the
+resized clock reads 77.0 dBc at 2e-5. The fourth harmonic at tt is therefore mostly solver
+error, and the figures that CI judges at 1e-4 are lower than the settled ones at the points
+that were rerun. ss and ff have not been rerun at a tighter tolerance. The bench stays at 1e-4
+because a tighter tolerance lengthens each run, and the rows hold with margin.
 
 Crossings
 ---------

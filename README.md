@@ -43,7 +43,7 @@ couplings of 1.57 fF a gate.
 | feedthrough null case, DC input (dB) | -80 or less | -111.8 | -119.1 | -105.4 | feedthrough_reference | -112.9 / -120.2 / -105.9 |
 | SFDR at 1.09375 MHz (dBc) | 58 or more | 68.2 | 62.3 | 63.2 | sim | 77.7 / 65.2 / 64.5 |
 | SFDR at 1.09375 MHz, ff, 125 C, 3.0 V (dBc) | 58 or more | | | 68.0 | sim | 72.0 |
-| largest spur at 1.09375 MHz (bin of 64) | | 28 | 14 | 14 | sim | 1 / 14 / 14 |
+| largest spur at 1.09375 MHz (bin of 64) | | 28 | 14 | 14 | sim | 1 at tt, 14 at ff |
 | SFDR at 9.53125 MHz (dBc) | 58 or more, stretch | 66.4 | 59.0 | 68.4 | sim_9m5 | 67.6 / 60.7 / 65.5 |
 | supply current (mA) | 2.5 or less at tt | 1.28 | 1.23 | 1.34 | sim | 1.27 / 1.22 / 1.33 |
 | phi fall time at the sampling gate (ns) | | 0.033 | 0.029 | 0.042 | sim | 0.034 / 0.031 / 0.041 |
@@ -55,7 +55,9 @@ couplings of 1.57 fF a gate.
 
 The tone's bin is 7, so bin 14 is the second harmonic. At tt the largest spur is bin 28 (the
 fourth harmonic, -68.2 dBc), where the schematic's was bin 1 (-77.7 dBc), a drift of the held
-samples while the buffer's bias filter still settled. The stretch rows of the specification
+samples while the buffer's bias filter still settled. The sim benches run at reltol 1e-4,
+which does not settle SFDR on the extracted core: the same tt run reads 76.4 dBc at 5e-5
+(design notes, "SFDR tolerance on the extracted core"). The stretch rows of the specification
 are feedthrough of -66 dB, met at every corner, and SFDR of 64 dBc, missed at ss and ff.
 Droop is judged at 125 C at every corner, so its columns are tt, ss and ff transistors at
 125 C. Hold falls at both input levels. The copy chain keeps every device at least 0.13 V
@@ -76,7 +78,7 @@ and extracts to 1,310 fF of wiring capacitance (`wurch_core.area_um2` and
 | cancelling and dummy gates | the dummy is a copy of the cancelling gate, placed above it |
 | hold capacitor | below the sampling gate, top plate on hold, bottom plate on avss, no route over it |
 | phi and phib | side by side on metal3 from the clock sharpener to the sampling gate, about 20 and 18 um long |
-| buffer mirror | reference device beside the source device, fingers in the same orientation, all in one n-well on avdd |
+| buffer mirror | reference devices in a column beside the source device, fingers in the same orientation, wells on avdd |
 
 ## Ports
 
@@ -104,6 +106,11 @@ and extracts to 1,310 fF of wiring capacitance (`wurch_core.area_um2` and
 | `wurch_core` | the drawn core: `wurch_gates`, `wurch_clock` and `wurch_buffer`, with hold, phi and phib as inner nets |
 | `wurch_wires` | estimated wire loads of the routes outside the core |
 | `wurch` | top level |
+
+`cells/wurch_core.spice` instantiates the three block files, and both configurations list
+them as cells without a layout of their own so that signoff resolves the core's schematic for
+LVS. Their layout is drawn only as part of `wurch_core`, which signoff's notes call "not laid
+out, so not checked" for the three blocks alone.
 
 ## Operation
 
@@ -162,8 +169,9 @@ The CPU time of one run of each bench at tt_3v3_25 on the extracted core, one ng
 measured with `signoff sim ... --corner tt_3v3_25 --samples 0` in this landing's tree, is
 about 9 minutes for sim (228 clocks at reltol 1e-4), 8.4 minutes for sim_9m5, 45 s for
 feedthrough, 82 s for feedthrough_reference, 19 s for droop and 3 s for each bandwidth bench.
-A whole `signoff run signoff/wurch.toml` took 17 minutes on 8 cores, most of it in the seven sim
-runs and the 33 feedthrough runs, and `signoff run signoff/wurch_core.toml` takes 12 s.
+A clean-clone `.ci/run` with an empty HOME took 16 min 46 s on 8 cores (83 CPU minutes), most
+of it in the seven sim runs and the 33 feedthrough runs, and `signoff run
+signoff/wurch_core.toml` takes about 12 s of it.
 
 ## Documents
 
