@@ -5,8 +5,11 @@ CORE_CONFIG := signoff/wurch_core.toml
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
+comma := ,
+MODEL_PARAMETERS ?= tests/cases/model_parameters.txt
+MODEL_SWEEP ?= build/model/model_sweep.csv
 
-.PHONY: sim feedthrough droop bandwidth headroom crossings layout layout-gds test pytest pending clean
+.PHONY: sim feedthrough droop bandwidth headroom crossings layout layout-gds test pytest pending clean datasheet characterise model-test model-sweep model
 
 sim: layout-gds
 	signoff sim $(CONFIG) sim sim_9m5 --corner $(CORNER)
@@ -47,6 +50,29 @@ crossings:
 		done; done
 	cat runs/crossings.txt
 
+# datasheet benches that no sign-off row runs, each at its own corners on the extracted core
+CHARACTERISE_BENCHES := transfer step powerup noise ron_devices ibias feedthrough_sweep
+CHARACTERISE_CORNERS := tt_3v3_25,ss_3v0_m40,ff_3v6_125
+CHARACTERISE_RUNS := transfer:$(CHARACTERISE_CORNERS) step:$(CHARACTERISE_CORNERS) \
+	powerup:$(CHARACTERISE_CORNERS) noise:$(CHARACTERISE_CORNERS) droop:$(CHARACTERISE_CORNERS):temp=-40,25,85,125 \
+	ron_devices:ss_3v0_m40,tt_3v3_25 ibias:$(CHARACTERISE_CORNERS) feedthrough_sweep:$(CHARACTERISE_CORNERS)
+
+characterise: layout-gds
+	mkdir -p build runs
+	printf 'include = "$(CONFIG)"\n' > build/characterise.toml
+	for bench in $(CHARACTERISE_BENCHES); do \
+		printf '\n[[bench]]\nname = "%s"\ndeck = "benches/%s.sp"\nminutes = 30\n' $$bench $$bench >> build/characterise.toml; \
+		if [ -f benches/$${bench}_post.py ]; then \
+			printf 'post = "python3 benches/%s_post.py"\n' $$bench >> build/characterise.toml; fi; \
+	done
+	echo "# written by make characterise: datasheet benches on the extracted core, one ngspice thread a run, failures too" > runs/characterise.txt
+	@failed=0; for run in $(CHARACTERISE_RUNS); do \
+		bench=$${run%%:*}; rest=$${run#*:}; corners=$${rest%%:*}; at=$${rest#$$corners}; at=$${at#:}; \
+		echo "signoff sim build/characterise.toml $$bench --corner $$corners$${at:+ --at $$at}" >> runs/characterise.txt; \
+		signoff sim build/characterise.toml $$bench --corner $$corners $${at:+--at $$at} -j 3 --out build/characterise/$$bench \
+			>> runs/characterise.txt 2>&1 || { echo "FAILED: $$bench at $$corners $$at" >> runs/characterise.txt; failed=1; }; \
+	done; cat runs/characterise.txt; exit $$failed
+
 # the core from its script, its sign-off, then the two benches again on its extraction
 layout: layout-gds
 	$(PYTHON_EXE) layout/picture.py build/layout/wurch_core.gds doc/wurch_core.png
@@ -59,7 +85,30 @@ layout-gds:
 	$(MAGIC) layout/wurch_core.tcl > build/layout/wurch_core.log 2>&1 || { tail -20 build/layout/wurch_core.log; exit 1; }
 	test -s build/layout/wurch_core.gds
 
-test: pytest layout-gds
+# real-number model: its testbench in Icarus, and its SFDR sweep on the tables in MODEL_PARAMETERS
+model-test:
+	mkdir -p build/model
+	iverilog -g2012 -o build/model/tb_wurch.vvp model/wurch.sv model/tb_wurch.sv
+	vvp -n build/model/tb_wurch.vvp > build/model/tb_wurch.log 2>&1; status=$$?; cat build/model/tb_wurch.log; \
+		test $$status -eq 0 && grep -q '^tb_wurch: 3 of 3 checks passed' build/model/tb_wurch.log
+
+model-sweep:
+	$(PYTHON) model/sweep.py --out $(MODEL_SWEEP) $(MODEL_PARAMETERS)
+
+# the model bench fits a table at each corner on the extracted core, then the sweep runs on those tables
+MODEL_CORNERS := tt_3v3_25,ss_3v0_m40,ff_3v6_125
+
+model: layout-gds
+	signoff sim $(CONFIG) model --corner $(MODEL_CORNERS) -j 3 --out build/model/signoff
+	$(MAKE) --no-print-directory model-sweep MODEL_SWEEP=runs/model_sweep.csv \
+		MODEL_PARAMETERS="$(foreach corner,$(subst $(comma), ,$(MODEL_CORNERS)),build/model/signoff/spec/model/$(corner)/parameters.txt)"
+
+# datasheet and its curves from the runs that exist, with what no run made listed on stderr
+datasheet:
+	test -x build/venv/bin/python || { python3 -m venv build/venv && build/venv/bin/pip install -q -r requirements.txt; }
+	build/venv/bin/python doc/datasheet.py
+
+test: pytest layout-gds model-test
 	@status=0; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 		echo "signoff run $$config"; signoff run $$config || status=1; done; \
 	$(MAKE) --no-print-directory pending; exit $$status

@@ -22,8 +22,9 @@ save v(avdd) v(out) v(clk) v(x1.xcore.phi) v(x1.xcore.phib) i(vdd)
 
 * 100 clocks for the buffer's bias filter to settle, then the 128-sample record
 * The default reltol of 1e-3 leaves charge errors at each hold edge that read as a -45 dBc
-* second harmonic, so the run is held to 1e-4.
-option reltol=1e-4 vntol=1e-7 abstol=1e-13
+* second harmonic, and 1e-4 still moves SFDR by up to 8 dB on the extracted core. At 5e-5
+* and 2e-5 the figure agrees within 0.6 dB at each corner, for about the same run time.
+option reltol=2e-5 vntol=1e-7 abstol=1e-13
 tran 25p 11.45u
 wrdata sim_1m1.txt v(out) v(clk)
 

@@ -19,7 +19,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(out) v(clk)
-option reltol=1e-4 vntol=1e-7 abstol=1e-13
+* tolerance as the sim bench
+option reltol=2e-5 vntol=1e-7 abstol=1e-13
 tran 25p 11.45u
 wrdata sim_9m5.txt v(out) v(clk)
 .endc

@@ -147,13 +147,72 @@ SFDR tolerance on the extracted core
 ------------------------------------
 
 The sim bench's reltol of 1e-4 was chosen on the schematic, where it read the same as 1e-5. On
-the extracted core it does not settle the figure. Reruns of the sim bench at tt outside CI,
-with only reltol changed, read 76.4 dBc at 5e-5 and 75.8 dBc at 2e-5 with the resized clock
-(68.2 dBc at 1e-4), and 79.5 and 79.8 dBc with the first drawn clock. At ff and 3.0 V the
-resized clock reads 77.0 dBc at 2e-5. The fourth harmonic at tt is therefore mostly solver
-error, and the figures that CI judges at 1e-4 are lower than the settled ones at the points
-that were rerun. ss and ff have not been rerun at a tighter tolerance. The bench stays at 1e-4
-because a tighter tolerance lengthens each run, and the rows hold with margin.
+the extracted core it does not settle the figure. Reruns of the sim bench outside CI, with only
+reltol changed (``signoff sim`` of a copy of the deck at each corner), read:
+
+============  ========  ========  ========
+reltol        tt        ss        ff
+============  ========  ========  ========
+1e-4          68.2      62.3      63.2
+5e-5          76.4      61.2      68.9
+2e-5          75.8      61.7      68.5
+============  ========  ========  ========
+
+in dBc, with the resized clock. ff at 3.0 V read 77.0 dBc at 2e-5. The spurs read at 1e-4 were
+mostly solver error, and in both directions. A run at 2e-5 took 9 to 10 minutes of one thread,
+about as long as at 1e-4, so the sim and sim_9m5 benches now run at 2e-5. The real-number
+model, fitted at each corner from block runs, gives 73.5, 61.3 and 68.9 dBc on the same record.
+
+Second harmonic at ss
+---------------------
+
+At ss_3v0_m40 the SFDR at 1.09375 MHz settles near 61.7 dBc, short of the stretch row's
+64 dBc, and the spur is the second harmonic. The real-number model fitted at that corner reads
+61.3 dBc. With one column of its table replaced by a straight line at a time (``model/what_if.py``
+on the model bench's run folder), the figure rises to 75.9 dBc when the pedestal charge is made
+linear and to 62.7 dBc when the buffer's transfer is, and no other column moves it by more than
+0.1 dB. The pedestal charge falls in slope by about 10 % from 0.5 to 1.3 V. At ff the buffer sets
+the second harmonic instead (82.4 dBc with its transfer made linear).
+
+Three changes were tried, each as an edit of the extracted core's netlist refitted and run through
+the model by ``model/what_if.py --edit`` at ss and at ff, before any redrawing:
+
+=====================================================  ==========  ==========  ===================
+Change                                                 ss (dBc)    ff (dBc)    pedestal at 0.9 V, ss
+=====================================================  ==========  ==========  ===================
+none, as drawn                                         61.3        68.9        -96.6 mV
+half of the phi pull-down fingers, for a slower fall   62.0        66.5        -96.4 mV
+sampling PMOS of 8 um in place of 4 um                 61.5        65.2        -94.4 mV
+half-size NMOS on phib, source and drain on hold       60.6        74.5        -24.4 mV
+=====================================================  ==========  ==========  ===================
+
+The compensating NMOS removes three quarters of the pedestal but not its bend at ss, where the
+second harmonic gets slightly worse. None of the three reaches 64 dBc at ss, and two of them cost SFDR at ff, so the
+core stays as drawn and the stretch row stays unmet at ss.
+
+Copy that leads at ss
+---------------------
+
+The model first took the copy as a pure delay, inb = -g in(t - tau), and refused a negative
+tau. Fitted at ss_3v0_m40, the copy leads the input by 0.34 degrees at 9.53125 MHz, so tau is
+-92 ps and the table was refused. A negative tau now delays the sampling gate's term by -tau
+instead, which keeps the model causal and gives the same residual at the tone. The model's
+tests hold a leading and an uninverted copy against the residual formula.
+
+Tolerance of the datasheet's transient benches
+----------------------------------------------
+
+At ngspice's default tolerances the held sample of the transfer bench at 0.9 V sat 8 to 15 mV
+away from a run with 10 ps steps at reltol 1e-5, and at reltol 1e-4 it still scattered by
+0.2 mV from sample to sample. The transfer, step and powerup benches run at reltol 1e-5 with a
+0.5 ns step limit, which agrees with the 10 ps run within 0.03 mV.
+
+Repeated times in wrdata records
+--------------------------------
+
+ngspice prints 10 digits in wrdata by default, so two time points 1e-16 s apart near a
+breakpoint print as the same time, and the record reader refuses the record. The first power-up
+run at ss failed so. The transient decks of the datasheet set ``numdgt=15``.
 
 Crossings
 ---------

@@ -1,0 +1,123 @@
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).parent / "cases"
+
+spec = importlib.util.spec_from_file_location("datasheet", ROOT / "doc" / "datasheet.py")
+datasheet = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(datasheet)
+
+CORNERS = datasheet.CORNERS
+
+
+def test_figures_of_a_log():
+    figures = datasheet.read_figures(CASES / "datasheet_run.log")
+    assert figures == {
+        "phi_edge": pytest.approx(4.975992e-06),
+        "idd_ma": pytest.approx(1.22996),
+        "phi_fall_ns": pytest.approx(0.0292868),
+        "phi_skew_ps": 7,
+        "feedthrough_db": pytest.approx(-83.218),
+        "droop_null_uv_per_ns": pytest.approx(3.19e-11),
+    }
+
+
+@pytest.mark.parametrize("case", ["datasheet_garbled.log", "datasheet_nan.log", "datasheet_empty_value.log",
+                                  "datasheet_twice.log"])
+def test_garbled_log_fails(case):
+    with pytest.raises(datasheet.GarbledInput):
+        datasheet.read_figures(CASES / case)
+
+
+@pytest.mark.parametrize("name, point", [
+    ("tt_3v3_25", datasheet.Point("tt_3v3_25")),
+    ("ff_3v6_125_vdd_3.0", datasheet.Point("ff_3v6_125", (("vdd", 3.0),))),
+    ("ss_3v0_m40_temp_-40.0", datasheet.Point("ss_3v0_m40", (("temp", -40.0),))),
+    ("tt_3v3_25_temp_125_vdd_3.6", datasheet.Point("tt_3v3_25", (("temp", 125.0), ("vdd", 3.6)))),
+    ("tt_3v3_25_sample_17", datasheet.Point("tt_3v3_25", sample=17)),
+])
+def test_run_folder_names(name, point):
+    assert datasheet.parse_point(name, CORNERS) == point
+
+
+def test_run_folder_of_another_corner_is_not_read():
+    assert datasheet.parse_point("tt_rc_low_temp_25.0", CORNERS) is None
+
+
+@pytest.mark.parametrize("name", ["tt_3v3_25_vdd", "tt_3v3_25_sample_x", "tt_3v3_25_sample_1_sample_2",
+                                  "tt_3v3_25_temp_1e3"])
+def test_garbled_run_folder_fails(name):
+    with pytest.raises(datasheet.GarbledInput):
+        datasheet.parse_point(name, CORNERS)
+
+
+def test_where_of_values_csv():
+    assert datasheet.parse_where("ff_3v6_125 vdd=3.0", CORNERS) == datasheet.Point("ff_3v6_125", (("vdd", 3.0),))
+    assert datasheet.parse_where("tt_3v3_25 sample 20", CORNERS) == datasheet.Point("tt_3v3_25", sample=20)
+    with pytest.raises(datasheet.GarbledInput):
+        datasheet.parse_where("tt_3v3_25 vdd", CORNERS)
+
+
+def test_sweep():
+    points = datasheet.read_sweep(CASES / "datasheet_sweep.csv")
+    assert len(points) == 4
+    assert points[1] == datasheet.SweepPoint("tt_3v3_25", -6.0, 1093750.0, 56, 78.25)
+    failed = [point for point in points if point.error]
+    assert [(point.corner, point.sfdr_dbc) for point in failed] == [("ss_3v0_m40", None)]
+
+
+def test_garbled_sweep_fails():
+    with pytest.raises(datasheet.GarbledInput, match="line 4"):
+        datasheet.read_sweep(CASES / "datasheet_sweep_garbled.csv")
+
+
+def test_post_script_table():
+    table = datasheet.read_columns(CASES / "datasheet_step_samples.txt", ("sample", "error_mv"))
+    assert list(table["sample"]) == [1, 2, 3]
+    assert list(table["error_mv"]) == [-2.5, 0.41, 0.12]
+    with pytest.raises(datasheet.GarbledInput, match="line 4"):
+        datasheet.read_columns(CASES / "datasheet_step_garbled.txt", ("sample", "error_mv"))
+    with pytest.raises(datasheet.GarbledInput, match="absent"):
+        datasheet.read_columns(CASES / "datasheet_step_samples.txt", ("sample", "error_v"))
+
+
+SPECS = [
+    {"figure": "sim.sfdr_dbc", "min": 58, "own": False},
+    {"figure": "sim.sfdr_dbc", "min": 58, "corners": ["tt_3v3_25"], "own": False},
+    {"figure": "sim.sfdr_dbc", "min": 64, "stretch": True, "own": False},
+    {"figure": "sim.sfdr_dbc", "min": 58, "corners": ["ff_3v6_125"], "at": {"vdd": [3.0]}, "own": True},
+    {"figure": "sim.idd_ma", "max": 2.5, "corners": ["tt_3v3_25"], "own": False},
+]
+
+
+def test_limits_merge_and_follow_the_swept_point():
+    limits = datasheet.spec_limits(SPECS, "sim.sfdr_dbc")
+    assert [limit.text() for limit in limits] == ["58 or more", "stretch 64 or more"]
+    swept = datasheet.spec_limits(SPECS, "sim.sfdr_dbc", (("vdd", 3.0),))
+    assert [limit.text() for limit in swept] == ["58 or more at ff_3v6_125 (project)"]
+
+
+@pytest.mark.parametrize("values, status", [
+    ((68.2, 62.3, 63.2), "met, stretch missed at ss_3v0_m40 and ff_3v6_125"),
+    ((62.3, 68.2, 63.2), "met, stretch missed at tt_3v3_25 and ff_3v6_125"),
+    ((57.9, 68.2, 64.0), "missed at tt_3v3_25, stretch missed at tt_3v3_25"),
+    ((68.2, 64.0, 57.9), "missed at ff_3v6_125, stretch missed at ff_3v6_125"),
+])
+def test_status_names_every_corner_missed(values, status):
+    line = datasheet.Line("SFDR", dict(zip(CORNERS, values)), "{:.1f}", "extracted core", "signoff",
+                          datasheet.spec_limits(SPECS, "sim.sfdr_dbc"))
+    assert line.status() == status
+
+
+def test_status_judges_only_the_limit_corners():
+    limits = datasheet.spec_limits(SPECS, "sim.idd_ma")
+    line = datasheet.Line("Supply current", dict(zip(CORNERS, (1.3, 2.6, 2.7))), "{:.2f}", "extracted core",
+                          "signoff", limits)
+    assert line.status() == "met"
+    line.values["tt_3v3_25"] = 2.51
+    assert line.status() == "missed at tt_3v3_25"
+    line.values["tt_3v3_25"] = None
+    assert line.status() == "not run"

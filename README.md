@@ -41,24 +41,29 @@ couplings of 1.57 fF a gate.
 | copy phase error (degrees) | | -1.41 | +0.34 | -3.14 | feedthrough | -1.37 / +0.38 / -3.08 |
 | feedthrough, cancelling input on mid-rail (dB) | | -51.4 | -52.2 | -50.6 | feedthrough_reference | -57.2 / -58.1 / -56.3 |
 | feedthrough null case, DC input (dB) | -80 or less | -111.8 | -119.1 | -105.4 | feedthrough_reference | -112.9 / -120.2 / -105.9 |
-| SFDR at 1.09375 MHz (dBc) | 58 or more | 68.2 | 62.3 | 63.2 | sim | 77.7 / 65.2 / 64.5 |
-| SFDR at 1.09375 MHz, ff, 125 C, 3.0 V (dBc) | 58 or more | | | 68.0 | sim | 72.0 |
-| largest spur at 1.09375 MHz (bin of 64) | | 28 | 14 | 14 | sim | 1 at tt, 14 at ff |
-| SFDR at 9.53125 MHz (dBc) | 58 or more, stretch | 66.4 | 59.0 | 68.4 | sim_9m5 | 67.6 / 60.7 / 65.5 |
+| SFDR at 1.09375 MHz (dBc) | 58 or more | 75.8 | 61.7 | 68.5 | sim | 77.7 / 65.2 / 64.5 |
+| SFDR at 1.09375 MHz, ff, 125 C, 3.0 V (dBc) | 58 or more | | | 77.0 | sim | 72.0 |
+| largest spur at 1.09375 MHz (bin of 64) | | 14 | 14 | 14 | sim | 1 at tt, 14 at ff |
+| SFDR at 9.53125 MHz (dBc) | 58 or more, stretch | 66.3 | 58.4 | 69.9 | sim_9m5 | 67.6 / 60.7 / 65.5 |
 | supply current (mA) | 2.5 or less at tt | 1.28 | 1.23 | 1.34 | sim | 1.27 / 1.22 / 1.33 |
-| phi fall time at the sampling gate (ns) | | 0.033 | 0.029 | 0.042 | sim | 0.034 / 0.031 / 0.041 |
-| phib rise less phi fall (ps) | | 10 | 7 | 17 | sim | 4 / 2 / 11 |
+| phi fall time at the sampling gate (ns) | | 0.033 | 0.029 | 0.041 | sim | 0.034 / 0.031 / 0.041 |
+| phib rise less phi fall (ps) | | 9 | 7 | 17 | sim | 4 / 2 / 11 |
+| model feedthrough, 9.53125 MHz (dB) | -60 or less (project) | -83.1 | -70.3 | -66.9 | model | |
+| model feedthrough against the transistors (dB) | 3 or less | 0.15 | 0.01 | 0.07 | model | |
+| model SFDR at 1.09375 MHz (dBc) | | 73.5 | 61.3 | 68.9 | model | |
 | droop at 125 C, larger of 0.5 V and 1.3 V (uV/ns) | 10 or less | 4.08 | 4.55 | 3.86 | droop | 2.03 / 2.26 / 2.06 |
 | droop null case (uV/ns) | 20 dB below 10 | 3e-11 | 3e-11 | 3e-11 | droop | 3e-11 |
 | track bandwidth, source to out (MHz) | 150 or more | 265 | 272 | 250 | bandwidth | 301 / 305 / 288 |
 | track bandwidth of the core alone (MHz) | 150 or more | 262 | 270 | 245 | bandwidth of wurch_core | |
 
-The tone's bin is 7, so bin 14 is the second harmonic. At tt the largest spur is bin 28 (the
-fourth harmonic, -68.2 dBc), where the schematic's was bin 1 (-77.7 dBc), a drift of the held
-samples while the buffer's bias filter still settled. The sim benches run at reltol 1e-4,
-which does not settle SFDR on the extracted core: the same tt run reads 76.4 dBc at 5e-5
-(design notes, "SFDR tolerance on the extracted core"). The stretch rows of the specification
-are feedthrough of -66 dB, met at every corner, and SFDR of 64 dBc, missed at ss and ff.
+The tone's bin is 7, so bin 14 is the second harmonic, which is the largest spur at every
+corner. The schematic column was read at reltol 1e-4. The sim benches now run at reltol 2e-5,
+where SFDR on the extracted core agrees with a run at 5e-5 within 0.6 dB (design notes, "SFDR
+tolerance on the extracted core"). The stretch rows of the specification are feedthrough of
+-66 dB, met at every corner, and SFDR of 64 dBc, missed at ss (61.7 dBc) after three recorded
+attempts (design notes, "Second harmonic at ss", and `signoff/pending`). The model rows come
+from the model bench, which fits the real-number model at each corner from its own block runs
+on the extracted core and runs the feedthrough deck on the transistors beside it.
 Droop is judged at 125 C at every corner, so its columns are tt, ss and ff transistors at
 125 C. Hold falls at both input levels. The copy chain keeps every device at least 0.13 V
 above its Vdsat over the input range at the eight extremes (`runs/headroom.txt`).
@@ -114,8 +119,8 @@ out, so not checked" for the three blocks alone.
 
 ## Operation
 
-The project needs ngspice 45, Magic, the SKY130 PDK (sky130A under `$PDK_ROOT`), Python 3.11
-with NumPy and pytest, and the sign-off tool `signoff`, which judges every figure against the
+The project needs ngspice 45, Magic, Icarus Verilog 13, the SKY130 PDK (sky130A under
+`$PDK_ROOT`), Python 3.11 with NumPy, pytest and Matplotlib, and the sign-off tool `signoff`, which judges every figure against the
 specification's limits. The last line of `signoff run` is its verdict, and only SIGNOFF PASS
 is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
@@ -126,8 +131,9 @@ make sim CORNER=tt_3v3_25        # draws the core, then the whole circuit, 128 h
 make test                        # measurement tests, the core's drawing, signoff run, and the pending list
 ```
 
-`.ci/run` installs the Python packages into `build/venv` and calls `make test`, which draws the
-core from its script before `signoff run` of `signoff/wurch_core.toml` and `signoff/wurch.toml`.
+`.ci/run` installs Icarus Verilog if it is missing and the Python packages into `build/venv`,
+and calls `make test`, which runs the model's testbench and draws the core from its script
+before `signoff run` of `signoff/wurch_core.toml` and `signoff/wurch.toml`.
 Other targets:
 
 | Target | What it does |
@@ -136,6 +142,10 @@ Other targets:
 | `make layout` | draws the core and its picture, runs `signoff run signoff/wurch_core.toml` (DRC in KLayout and Magic, LVS, extraction, the core's bandwidth row), then the sim and feedthrough benches on the extraction at `CORNER` |
 | `make feedthrough`, `make droop`, `make bandwidth` | one bench at `CORNER` |
 | `make headroom` | least Vds - Vdsat of the copy chain at the eight extremes of process, supply and temperature, schematic, into `runs/headroom.txt` |
+| `make model` | the model bench at the three corners (`build/model/signoff`), then SFDR of the fitted model over amplitude (0 to -40 dBFS) and frequency (up to 9.98 MHz) on 1,024 coherent samples into `runs/model_sweep.csv`, failed points too |
+| `make model-test` | the model's self-checking testbench `model/tb_wurch.sv` in Icarus |
+| `make characterise` | the datasheet's benches (transfer, step, powerup, noise, droop against temperature, ron_devices, ibias, feedthrough_sweep) at the corners, into `runs/characterise.txt`, failures too |
+| `make datasheet` | `doc/datasheet.rst` and its curves, from the runs that exist |
 | `make crossings` | the copy, track, droop and bandwidth benches once at the crossings that the corners leave out (ff and ss at 3.0 V and 3.6 V with -40 C and 125 C, and tt transistors with resistors and capacitors both low or both high at -40, 25 and 125 C), into `runs/crossings.txt`, failures too |
 
 Corners are tt_3v3_25, ss_3v0_m40 (resistors and capacitors high) and ff_3v6_125 (low).
@@ -151,6 +161,7 @@ Corners are tt_3v3_25, ss_3v0_m40 (resistors and capacitors high) and ff_3v6_125
 | `droop` | in at 0.5 V and 1.3 V, one hold edge, slope of hold 5 to 24 ns after it; a lone 1 pF capacitor is the null case | `droop_uv_per_ns` (larger magnitude), `droop_null_uv_per_ns` |
 | `bandwidth` | AC from the source to out, clk held high, in at 0.9 V | `f3db_mhz` |
 | `bandwidth` of `signoff/wurch_core.toml` | the core alone from a 50 ohm source, clk high through 200 ohm, 20 uA from ibuf, inb and inbt at half the supply through 300 ohm, 1 pF on out | `f3db_mhz` |
+| `model` | command `model/agreement.py`: block runs on the extracted core (couplings of the off gates and the copy at 9.53125 MHz, tracking and hold capacitance, turn-off instant, pedestal, leakage and buffer over 0.3 to 1.5 V), the fitted table, the model on the feedthrough stimulus and the 1.09375 MHz record, and the feedthrough deck on transistors | `feedthrough_model_db`, `feedthrough_transistor_db`, `feedthrough_error_db`, `sfdr_model_dbc`, and the main parameters |
 | `copy` | copy chain alone, 150 fF on inb and inbt | copy gain and phase |
 | `track` | the core with ideal copies on inb and inbt | phi fall, skew, pedestals, bandwidth, droop |
 
@@ -166,15 +177,34 @@ with `--schematic` has no coupling onto hold at all and says nothing about feedt
 runs them.
 
 The CPU time of one run of each bench at tt_3v3_25 on the extracted core, one ngspice thread,
-measured with `signoff sim ... --corner tt_3v3_25 --samples 0` in this landing's tree, is
-about 9 minutes for sim (228 clocks at reltol 1e-4), 8.4 minutes for sim_9m5, 45 s for
-feedthrough, 82 s for feedthrough_reference, 19 s for droop and 3 s for each bandwidth bench.
-A clean-clone `.ci/run` with an empty HOME took 16 min 46 s on 8 cores (83 CPU minutes), most
-of it in the seven sim runs and the 33 feedthrough runs, and `signoff run
-signoff/wurch_core.toml` takes about 12 s of it.
+measured with `signoff sim ... --corner tt_3v3_25` in this tree, is about 10 minutes for sim
+(228 clocks at reltol 2e-5) and for sim_9m5, 4 min 45 s for model, 45 s for feedthrough, 82 s
+for feedthrough_reference, 19 s for droop and 3 s for each bandwidth bench. One `signoff run
+signoff/wurch.toml` in this tree, faults included, took 24 min 40 s on 8 cores (118 CPU
+minutes), and `signoff run signoff/wurch_core.toml` takes about 12 s.
+
+## Model
+
+`model/wurch.sv` is a real-number SystemVerilog model of the whole track-and-hold for chip
+simulations, with the ports of `wurch` (avdd, in, vcm and out real, clk logic). It steps at
+20 ps. In track, hold follows in through (50 ohm + Ron(v)) x Ch. The gate turns off at the
+fitted instant after the falling clk edge and adds the pedestal q(v) / Ch. In hold,
+v = v_held + k_s (in - in_held) + k_c (inb - inb_held) - I_leak t / Ch, where inb is the copy
+-g in(t - tau) about its own level, and out is the buffer's transfer of v. Every parameter is
+read at time 0 from a table that `model/fit.py` writes from block runs at one corner
+(`parameters.txt` in the model bench's run folder); nothing is typed in. The model and its
+testbench run in Icarus Verilog 13 (`iverilog -g2012`), which the project uses. The model and
+`model/tb_wurch.sv` also run in Verilator 5 (`verilator --binary --timing`); the record driver
+`model/drive_wurch.sv` does not, and `model/simulate.py` runs it in Icarus.
+
+Records too long for transistors come from the model: `make model` writes SFDR over amplitude
+and frequency on 1,024 samples into `runs/model_sweep.csv`, which says so in its header.
+`model/what_if.py` shows which column of a fitted table sets the harmonics, and refits the
+model on an edit of the extracted core before any redrawing.
 
 ## Documents
 
+- `doc/datasheet.rst`: the datasheet, written by `make datasheet` from the runs, with its curves.
 - `doc/design_review.rst`: findings of the design reviews and the runs that cover them.
 - `doc/wurch_core.png`: the drawn core, made by `layout/picture.py`.
 - `doc/design_notes.rst`: design failures met so far, with cause and fix.
