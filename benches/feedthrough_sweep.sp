@@ -32,7 +32,7 @@ set wr_singlescale
 set wr_vecnames
 save v(in1) v(x1.xcore.hold) v(in2) v(x2.hold)
 
-ac dec 10 100k 20meg
+ac dec 10 100k 10meg
 let cancelled_db = db(v(x1.xcore.hold)/v(in1))
 let uncancelled_db = db(v(x2.hold)/v(in2))
 wrdata feedthrough_sweep.txt cancelled_db uncancelled_db

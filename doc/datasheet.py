@@ -949,7 +949,7 @@ def curves(runs, doc):
                 figure_line(runs, "characterise", "feedthrough_sweep", "feedthrough_ac_nocancel_9m5_db",
                             "The same, cancelling input on mid-rail (dB)", "{:.1f}"),
                 figure_line(runs, "characterise", "feedthrough_sweep", "feedthrough_ac_worst_db",
-                            "Largest feedthrough over the sweep (dB)", "{:.1f}"),
+                            "Largest feedthrough up to 10 MHz (dB)", "{:.1f}"),
                 figure_line(runs, "characterise", "feedthrough_sweep", "feedthrough_ac_worst_mhz",
                             "Frequency of the largest (MHz)", "{:.3g}"),
             ])

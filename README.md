@@ -154,7 +154,7 @@ Corners are tt_3v3_25, ss_3v0_m40 (resistors and capacitors high) and ff_3v6_125
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| `sim` | whole circuit, 100 settling clocks and 128 held samples at 20 MS/s, 1.09375 MHz at 0.8 Vpp, reltol 1e-4 | `sfdr_dbc`, `idd_ma`, `phi_fall_ns`, `phi_skew_ps` |
+| `sim` | whole circuit, 100 settling clocks and 128 held samples at 20 MS/s, 1.09375 MHz at 0.8 Vpp, reltol 2e-5 | `sfdr_dbc`, `idd_ma`, `phi_fall_ns`, `phi_skew_ps` |
 | `sim_9m5` | the same at 9.53125 MHz | `sfdr_dbc` |
 | `feedthrough` | whole circuit, clk held low after one track phase, 9.53125 MHz at 0.8 Vpp, and an .ac run in hold as a cross-check | `feedthrough_db`, `feedthrough_out_db`, `feedthrough_ac_db`, `copy_gain_db`, `copy_phase_deg` |
 | `feedthrough_reference` | the same stimulus on a core whose cancelling input sits on mid-rail, and a whole circuit on a DC input as the null case | `feedthrough_nocancel_db`, `feedthrough_floor_db` |
@@ -199,7 +199,8 @@ testbench run in Icarus Verilog 13 (`iverilog -g2012`), which the project uses. 
 
 Records too long for transistors come from the model: `make model` writes SFDR over amplitude
 and frequency on 1,024 samples into `runs/model_sweep.csv`, which says so in its header.
-`model/what_if.py` shows which column of a fitted table sets the harmonics, and refits the
+The model is the project's only SystemVerilog and is not synthesised; WURCH has no digital
+logic of its own, so no OpenROAD flow runs. `model/what_if.py` shows which column of a fitted table sets the harmonics, and refits the
 model on an edit of the extracted core before any redrawing.
 
 ## Documents
