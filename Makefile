@@ -9,7 +9,7 @@ comma := ,
 MODEL_PARAMETERS ?= tests/cases/model_parameters.txt
 MODEL_SWEEP ?= build/model/model_sweep.csv
 
-.PHONY: sim feedthrough droop bandwidth headroom crossings layout layout-gds test pytest pending clean datasheet characterise model-test model-sweep model
+.PHONY: sim feedthrough droop bandwidth headroom crossings layout layout-gds layout-extract test pytest pending clean datasheet characterise model-test model-sweep model
 
 sim: layout-gds
 	signoff sim $(CONFIG) sim sim_9m5 --corner $(CORNER)
@@ -51,9 +51,9 @@ crossings:
 	cat runs/crossings.txt
 
 # datasheet benches that no sign-off row runs, each at its own corners on the extracted core
-CHARACTERISE_BENCHES := transfer step powerup noise ron_devices ibias feedthrough_sweep
+CHARACTERISE_BENCHES := transfer powerup noise ron_devices ibias feedthrough_sweep
 CHARACTERISE_CORNERS := tt_3v3_25,ss_3v0_m40,ff_3v6_125
-CHARACTERISE_RUNS := transfer:$(CHARACTERISE_CORNERS) step:$(CHARACTERISE_CORNERS) \
+CHARACTERISE_RUNS := transfer:$(CHARACTERISE_CORNERS) \
 	powerup:$(CHARACTERISE_CORNERS) noise:$(CHARACTERISE_CORNERS) droop:$(CHARACTERISE_CORNERS):temp=-40,25,85,125 \
 	ron_devices:ss_3v0_m40,tt_3v3_25 ibias:$(CHARACTERISE_CORNERS) feedthrough_sweep:$(CHARACTERISE_CORNERS)
 
@@ -84,6 +84,13 @@ layout-gds:
 	rm -f build/layout/wurch_core.gds
 	$(MAGIC) layout/wurch_core.tcl > build/layout/wurch_core.log 2>&1 || { tail -20 build/layout/wurch_core.log; exit 1; }
 	test -s build/layout/wurch_core.gds
+
+# the core's flat extraction with its parallel fingers merged, for a configuration that sets extracted
+layout-extract:
+	rm -f build/layout/wurch_core_fingers.spice build/layout/wurch_core_merged.spice
+	$(MAGIC) layout/wurch_core_extract.tcl > build/layout/wurch_core_extract.log 2>&1 || { tail -20 build/layout/wurch_core_extract.log; exit 1; }
+	$(PYTHON) layout/merge_fingers.py build/layout/wurch_core_fingers.spice cells/wurch_core.spice \
+		build/layout/wurch_core_merged.spice --keep hold phi phib
 
 # real-number model: its testbench in Icarus, and its SFDR sweep on the tables in MODEL_PARAMETERS
 model-test:

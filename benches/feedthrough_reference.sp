@@ -15,7 +15,8 @@ rclk1 clkdrv1 clk1 200
 vmid midsrc 0 {vdd/2}
 rmid midsrc mid 300
 ibuf1 ibuf1 0 20u
-x1 avdd 0 in1 mid mid clk1 ibuf1 out1 wurch_core
+icascode1 icascode1 0 120u
+x1 avdd 0 in1 mid mid clk1 ibuf1 icascode1 out1 wurch_core
 xdac1 out1 0 sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 
 * null case: whole circuit on a DC input

@@ -23,7 +23,8 @@ rclk2 clkdrv2 clk2 200
 vmid midsrc 0 {vdd/2}
 rmid midsrc mid 300
 ibuf2 ibuf2 0 20u
-x2 avdd 0 in2 mid mid clk2 ibuf2 out2 wurch_core
+icascode2 icascode2 0 120u
+x2 avdd 0 in2 mid mid clk2 ibuf2 icascode2 out2 wurch_core
 xdac2 out2 0 sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 
 .control

@@ -20,12 +20,12 @@ set wr_singlescale
 set wr_vecnames
 save v(avdd) v(out) v(clk) v(x1.xcore.phi) v(x1.xcore.phib) i(vdd)
 
-* 100 clocks for the buffer's bias filter to settle, then the 128-sample record
+* 20 clocks to settle, then the 128-sample record
 * The default reltol of 1e-3 leaves charge errors at each hold edge that read as a -45 dBc
 * second harmonic, and 1e-4 still moves SFDR by up to 8 dB on the extracted core. At 5e-5
 * and 2e-5 the figure agrees within 0.6 dB at each corner, for about the same run time.
 option reltol=2e-5 vntol=1e-7 abstol=1e-13
-tran 25p 11.45u
+tran 25p 7.45u
 wrdata sim_1m1.txt v(out) v(clk)
 
 let supply = v(avdd)[0]
@@ -35,7 +35,7 @@ let lo = 0.1*supply
 meas tran phi_fall trig v(x1.xcore.phi) val=$&hi fall=100 targ v(x1.xcore.phi) val=$&lo fall=100
 meas tran phi_edge when v(x1.xcore.phi)=$&mid fall=100
 meas tran phib_edge when v(x1.xcore.phib)=$&mid rise=100
-meas tran supply_avg avg i(vdd) from=5u to=11.45u
+meas tran supply_avg avg i(vdd) from=1u to=7.45u
 let phi_fall_ns = phi_fall*1e9
 let phi_skew_ps = (phib_edge - phi_edge)*1e12
 let idd_ma = -supply_avg*1e3

@@ -5,7 +5,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import meas
 
-SETTLING_CLOCKS = 100
+SETTLING_CLOCKS = 20
 SAMPLES = 128
 
 # record and the tone's cycles in it

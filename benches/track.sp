@@ -20,9 +20,10 @@ rinbt inbts inbt 300
 
 * buffer bias sink and DAC load
 ibuf ibuf 0 20u
+icascode icascode 0 120u
 xdac out 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
-x1 avdd 0 in inb inbt clk ibuf out wurch_core
+x1 avdd 0 in inb inbt clk ibuf icascode out wurch_core
 
 .control
 set num_threads=1

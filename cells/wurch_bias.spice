@@ -1,4 +1,4 @@
-.subckt wurch_bias avdd avss ibias ibuf invert_bias cascode_in cascode_ref condition_pbias condition_nbias
+.subckt wurch_bias avdd avss ibias ibuf icascode invert_bias cascode_in cascode_ref condition_pbias condition_nbias
 
 * reference and its copies
 xreference ibias ibias avss avss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ long for matching
@@ -30,4 +30,5 @@ xfilter_r ibias buffer_gate avss sky130_fd_pr__res_high_po w=0.69 l=637 $ 300 ko
 xfilter_c buffer_gate avss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF
 xbuffer_a ibuf buffer_gate avss avss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ two copies for 20 uA
 xbuffer_b ibuf buffer_gate avss avss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ second copy
+xcascode_sink icascode buffer_gate avss avss sky130_fd_pr__nfet_g5v0d10v5 w=60 l=2 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 $ twelve copies, 120 uA for a 1 ns cascode gate
 .ends

@@ -1,5 +1,5 @@
-.subckt wurch_core avdd avss in inb inbt clk ibuf out
+.subckt wurch_core avdd avss in inb inbt clk ibuf icascode out
 xclock avdd avss clk phi phib wurch_clock
 xgates avdd avss in inb inbt phi phib hold wurch_gates
-xbuffer avdd avss hold out ibuf wurch_buffer
+xbuffer avdd avss hold out ibuf icascode wurch_buffer
 .ends

@@ -40,13 +40,15 @@ SIM_TONES = {"sim": 1.09375e6, "sim_9m5": 9.53125e6}
 FULL_SCALE_DBFS = 0.0
 SIM_CYCLES = 7
 SIM_SAMPLES = 128
-SIM_SETTLING_CLOCKS = 100
+SIM_SETTLING_CLOCKS = 20
+SUPPLY_RIPPLE = 10e-3
+SUPPLY_TONE = 9.53125e6
 
 LOGS = ("run.log", "post.log", "command.log")
 FIGURE_LINE = re.compile(r"^([A-Za-z_]\w*)\s+=(.*)$")
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 RUN_SUFFIX = re.compile(r"_([A-Za-z][A-Za-z0-9]*)_(-?\d+(?:\.\d+)?)")
-CHARACTERISE = ("transfer", "step", "powerup", "noise", "droop", "ron_devices", "ibias", "feedthrough_sweep")
+CHARACTERISE = ("transfer", "powerup", "noise", "droop", "ron_devices", "ibias", "feedthrough_sweep")
 SWEEP_COLUMNS = ("corner", "amplitude_dbfs", "frequency_hz", "cycles", "sfdr_dbc")
 WIDTH = 100
 
@@ -625,7 +627,7 @@ def runs_table(runs):
         "signoff": "every bench of the sign-off on the whole circuit, 30 mismatch samples of the feedthrough "
                    "bench, and the model bench",
         "core": "DRC, LVS and extraction of the drawn core, and its track bandwidth",
-        "characterise": "transfer, step, power-up, noise, droop against temperature, device on-resistance, "
+        "characterise": "transfer, power-up, noise, droop against temperature, device on-resistance, "
                         "bias current and feedthrough against frequency",
         "model": "SFDR of the real-number model over amplitude and frequency, 1,024 samples",
     }
@@ -676,6 +678,10 @@ def performance(runs):
                     "{:.1g}", at=(("temp", 125.0),)),
         figure_line(runs, "signoff", "bandwidth", "f3db_mhz", "Track bandwidth, source to out (MHz)", "{:.0f}"),
         figure_line(runs, "core", "bandwidth", "f3db_mhz", "Track bandwidth of the core alone (MHz)", "{:.0f}"),
+        figure_line(runs, "signoff", "step", "step_error_mv",
+                    "First held sample after a full-scale step, either way (mV)", "{:.3f}"),
+        figure_line(runs, "signoff", "supply_rejection", "supply_rejection_out_db",
+                    "Supply ripple at out in hold, 9.53125 MHz (dB)", "{:.1f}"),
         figure_line(runs, "signoff", "model", "feedthrough_transistor_db",
                     "Feedthrough in the model bench, transistors (dB)", "{:.1f}"),
         figure_line(runs, "signoff", "model", "feedthrough_model_db", "Feedthrough of the model (dB)", "{:.1f}",
@@ -857,20 +863,21 @@ def step_curve(runs, doc):
     from matplotlib.ticker import FuncFormatter
     records = {}
     for corner in CORNERS:
-        folder = runs.run_folder("characterise", "step", Point(corner))
+        folder = runs.run_folder("signoff", "step", Point(corner))
         if folder is None:
             continue
         path = folder / "step_samples.txt"
         if not path.is_file():
-            runs.lack("characterise", f"step: no table {path}")
+            runs.lack("signoff", f"step: no table {path}")
             continue
-        records[corner] = read_columns(path, ("sample", "error_mv"))
+        records[corner] = read_columns(path, ("sample", "up_mv", "down_mv"))
     if not records:
         return None
     figure, axes = new_figure()
     for corner, table in records.items():
-        error = np.maximum(np.abs(table["error_mv"]), 1e-6)
-        axes.plot(table["sample"], error, ".-", color=COLOURS[corner], label=corner)
+        for column, style, label in (("up_mv", ".-", f"{corner}, up"), ("down_mv", "x--", f"{corner}, down")):
+            error = np.maximum(np.abs(table[column]), 1e-6)
+            axes.plot(table["sample"], error, style, color=COLOURS[corner], label=label)
     axes.axhline(HALF_LSB_MV, color="grey", ls="--", lw=0.8, label="half an LSB")
     axes.set_yscale("log")
     plain = FuncFormatter(lambda value, _: f"{value:g}")
@@ -883,9 +890,9 @@ def step_curve(runs, doc):
     axes.legend(fontsize=8)
     save(figure, doc / "step_settling.png")
     return figure_block("step_settling.png", "Settling after a step", (
-        "Magnitude of the error of each held sample after an input step from 0.5 to 1.3 V, against a circuit "
-        f"held at 1.3 V, extracted core, with half an LSB ({HALF_LSB_MV} mV) dashed. Made by doc/datasheet.py "
-        "from the step runs of make characterise."))
+        "Magnitude of the error of each held sample after an input step from 0.5 to 1.3 V (up) and back (down), "
+        f"against a circuit held at the final level, extracted core, with half an LSB ({HALF_LSB_MV} mV) dashed. "
+        "Made by doc/datasheet.py from the step bench of signoff run signoff/wurch.toml."))
 
 
 def droop_points(runs, corner):
@@ -998,15 +1005,21 @@ def converter_use(runs):
             "together with the pedestal.",
         ) + table
 
-    step = [figure_line(runs, "characterise", "step", f"step_error_{sample}_mv",
-                        f"Error of held sample {sample} (mV)", "{:+.3f}") for sample in (1, 2, 5, 10, 20, 40)]
-    step.append(figure_line(runs, "characterise", "step", "step_samples_to_half_lsb",
-                            f"Samples until the error stays within {HALF_LSB_MV} mV", "{:.0f}"))
+    step = [
+        figure_line(runs, "signoff", "step", "step_error_up_mv", "Error of the first held sample, 0.5 to 1.3 V (mV)",
+                    "{:+.3f}"),
+        figure_line(runs, "signoff", "step", "step_error_down_mv",
+                    "Error of the first held sample, 1.3 to 0.5 V (mV)", "{:+.3f}"),
+        figure_line(runs, "signoff", "step", "step_samples_to_half_lsb",
+                    f"Samples until the error stays within {HALF_LSB_MV} mV", "{:.0f}"),
+    ]
     table = figure_table(step)
     if table:
         lines += heading("Step settling", "~") + paragraph(
-            "The input steps from 0.5 to 1.3 V during a hold phase, and every later held sample is compared",
-            "with that of a circuit held at 1.3 V throughout. Sample 1 is the first taken after the step.",
+            "The input steps from 0.5 to 1.3 V in the middle of a hold phase and back 20 clocks later. Every",
+            "later held sample is compared with that of a circuit held at the final level throughout, so that",
+            "static errors drop out. Sample 1 is the first taken after the step, and the first 20 samples of",
+            "each direction are recorded.",
         ) + table
 
     powerup = [
@@ -1046,6 +1059,8 @@ def converter_use(runs):
             "noise, so negative contributions are left out of the sum and their total is listed.",
         ) + table
 
+    lines += supply_rejection(runs)
+
     current = [runs.value("signoff", "sim", "idd_ma", Point(corner)) for corner in CORNERS]
     area = runs.report_figure("core", "wurch_core.area_um2")
     supply = None
@@ -1055,6 +1070,34 @@ def converter_use(runs):
     extent = f"The drawn core covers {area:,.0f} um2." if area is not None else None
     lines += (heading("Supply current and area", "~") + paragraph(supply, extent)) if supply or extent else []
     return lines if len(lines) > 3 else []
+
+
+def supply_rejection(runs):
+    rows = [
+        figure_line(runs, "signoff", "supply_rejection", "supply_rejection_out_db", "Ripple at out in hold (dB)",
+                    "{:.1f}"),
+        figure_line(runs, "signoff", "supply_rejection", "supply_rejection_hold_db",
+                    "Ripple on the hold node in hold (dB)", "{:.1f}"),
+        figure_line(runs, "signoff", "supply_rejection", "supply_rejection_track_db", "Ripple at out in track (dB)",
+                    "{:.1f}"),
+    ]
+    table = figure_table(rows)
+    if not table:
+        return []
+    worst = None
+    found = {corner: value for corner, value in rows[0].values.items() if value is not None}
+    if found:
+        corner = max(found, key=found.get)
+        moved = SUPPLY_RIPPLE * 10 ** (found[corner] / 20) * 1e6
+        worst = (f"The largest at out, {found[corner]:.1f} dB at {corner}, means that {SUPPLY_RIPPLE * 1e3:g} mV of "
+                 f"ripple moves out by {moved:.0f} uV peak during a hold, against half an LSB of {HALF_LSB_MV} mV.")
+    return heading("Supply rejection", "~") + paragraph(
+        f"The supply rejection bench puts {SUPPLY_RIPPLE * 1e3:g} mV of ripple at {SUPPLY_TONE / 1e6:g} MHz on avdd",
+        "while in sits at 0.9 V behind its 50 ohm source and ibias comes from a quiet supply. clk is held low",
+        "after one track phase of 450 ns. A second circuit on a quiet supply runs beside it, and its traces are",
+        "subtracted from the rippled circuit's before the tone is fitted, so that droop, pedestal and settling",
+        "drop out. Each figure is the fitted tone against the ripple on avdd.",
+    ) + table + paragraph(worst)
 
 
 def cancellation(runs):

@@ -71,6 +71,37 @@ A 1200 um cascode over a 2 pF filter let each step of out jolt the mirror gate, 
 settles with a time constant of about 1.4 us. With 60 clocks before the record, the held
 samples still drifted enough to put a -65 dBc spur in bin 1, so the sim bench now runs 100.
 
+Buffer without memory
+---------------------
+
+With the cascode on the filtered gate, the first held sample after a full-scale step sat 7.6 mV
+low at tt and took about 90 samples to come within half an LSB. A bypass capacitor on the shared
+gate does not help, because the kick charges the gate by Q / C and decays in R C, so the area of
+the error (Q / g) is the same for any C. A first cut that kept one gate but fed the filter from
+the cascode's own diode tripled the memory, since the filter then sat on the kicked node.
+
+The cascode gate (``icascode``) now comes from a leg of its own, 120 uA from twelve copies of
+the buffer's bias sink into a stacked diode pair at six times the reference's width, which
+settles the gate in about 1 ns. The source device keeps the 150 kohm and 8 pF filter, and
+nothing but its own overlap to ``mid`` reaches that node. The filter was kept at its size.
+The bias mirrors give 46.4 uV of the 73.8 uV of output noise in hold at tt (noise bench,
+``noise_bias_uv``, unchanged by the new leg), so a smaller capacitor would pass more of the
+reference leg's noise into a figure that is already near kT/C. A smaller filter was not run. ``icascode`` is a port of ``wurch_core`` and of ``wurch_bias``, joined inside
+``wurch``, so the ports of WURCH are unchanged.
+
+At out = 2.56 V (ss, 3.0 V, -40 C, in at 1.3 V) the source device sits at the edge of triode
+(vsd 0.20 V against vdsat 0.23 V) and the cascode is saturated (vsd 0.23 V against vdsat
+0.09 V), from an operating point of the buffer alone. On the schematic the droop bench at ff
+read 3.68 uV/ns against 2.53 before the change, the rise being the cascode gate's recovery from
+the pedestal kick inside the droop window. On the extracted core (``signoff sim
+signoff/wurch.toml droop --corner ff_3v6_125``) it reads 6.45 uV/ns against the limit of 10.
+
+The step bench on the extracted core (``signoff sim signoff/wurch.toml step``) gives a first
+held sample 0.123, 0.120 and 0.139 mV from a circuit held at the final level at tt, ss and ff,
+and every sample within half an LSB from the first. The schematic gives 0.044 to 0.051 mV. The
+rest decays with the 1.2 us of the source filter, which ``mid`` still kicks through the
+source device's overlap, about 4 % a sample.
+
 Held-sample SFDR and the solver tolerance
 -----------------------------------------
 
@@ -163,6 +194,24 @@ mostly solver error, and in both directions. A run at 2e-5 took 9 to 10 minutes 
 about as long as at 1e-4, so the sim and sim_9m5 benches now run at 2e-5. The real-number
 model, fitted at each corner from block runs, gives 73.5, 61.3 and 68.9 dBc on the same record.
 
+Merged extraction and the SFDR scatter
+--------------------------------------
+
+``make layout-extract`` extracts the core flat in Magic and merges its parallel fingers into one
+instance each with m and mult set to the finger count (``layout/merge_fingers.py``), 166 MOS
+fingers into 25 instances. mult enters only the PDK's mismatch terms, so the 30 mismatch samples
+keep one draw a finger. Kit resistors stay separate, because ngspice applied m on a
+res_high_po_0p35 instance only when another res_high_po instance in the deck carried m.
+
+One sim run at tt on the first deck length (228 clocks) took 833 s of one thread at 3.3 V and
+791 s at 3.0 V on signoff's extraction, and 254 s and 224 s on the merged netlist. The feedthrough
+bench printed the same figures to the last digit both ways. SFDR read 75.2 and 67.1 dBc on
+signoff's extraction and 76.1 and 66.6 dBc merged, 0.86 and 0.53 dB apart. Tightening reltol
+from 2e-5 to 1e-5 on one netlist moves the same figure by 0.8 to 1.2 dB, so the gap is most
+likely solver scatter, but it is larger than the 0.5 dB that adoption needs. The core is
+therefore still simulated from signoff's own extraction, and the target is kept for the larger
+circuits to come.
+
 Second harmonic at ss
 ---------------------
 
@@ -174,7 +223,7 @@ linear and to 62.7 dBc when the buffer's transfer is, and no other column moves 
 0.1 dB. The pedestal charge falls in slope by about 10 % from 0.5 to 1.3 V. At ff the buffer sets
 the second harmonic instead (82.4 dBc with its transfer made linear).
 
-Three changes were tried, each as an edit of the extracted core's netlist refitted and run through
+Four changes were tried, each as an edit of the extracted core's netlist refitted and run through
 the model by ``model/what_if.py --edit`` at ss and at ff, before any redrawing:
 
 =====================================================  ==========  ==========  ===================
@@ -184,11 +233,27 @@ none, as drawn                                         61.3        68.9        -
 half of the phi pull-down fingers, for a slower fall   62.0        66.5        -96.4 mV
 sampling PMOS of 8 um in place of 4 um                 61.5        65.2        -94.4 mV
 half-size NMOS on phib, source and drain on hold       60.6        74.5        -24.4 mV
+hold capacitor 1.5 times (1.99 pF at ss)               61.5        76.0        -68.1 mV
+hold capacitor twice (2.55 pF at ss)                   61.8        79.8        -52.5 mV
 =====================================================  ==========  ==========  ===================
 
 The compensating NMOS removes three quarters of the pedestal but not its bend at ss, where the
-second harmonic gets slightly worse. None of the three reaches 64 dBc at ss, and two of them cost SFDR at ff, so the
-core stays as drawn and the stretch row stays unmet at ss.
+second harmonic gets slightly worse.
+
+The larger hold capacitor was scaled 1.5 and 2 times by ``model/what_if.py --hold-scale``, which
+also refits the gate couplings and reruns both track bandwidth decks on the edited core. These
+runs used the first-version buffer. The hold node then carries 1.99 and 2.55 pF at ss against
+1.43 pF. The pedestal falls nearly as the inverse of the capacitance, but its bend does not. A
+larger capacitor takes a larger share of the channel charge, and the curvature of that charge
+grows from -5.4 to -7.7 fC/V2 at twice the capacitor, so the pedestal's curvature falls by only
+2 dB and SFDR at 1.09375 MHz gains 0.4 dB. The longer track lag costs 3.1 dB at 9.53125 MHz at
+ss (55.2 dBc, below the 58 dBc of that row). The track bandwidth stays at 243 MHz or more at ss
+and 227 MHz or more at ff, since the buffer and its load set most of it. At ff the bend of the
+pedestal opposes the buffer's second harmonic, and SFDR rises to 79.8 dBc. The wiring of a larger
+drawn plate is not in the estimate.
+
+None of the four reaches 64 dBc at ss. Two cost SFDR at ff and the larger capacitor costs it at
+9.53125 MHz at ss, so the core stays as drawn and the stretch row stays unmet at ss.
 
 Copy that leads at ss
 ---------------------

@@ -205,3 +205,87 @@ unless another run is named.
      - ``phi_fall_ns`` and ``phi_skew_ps`` printed by the sim bench at every corner
        (falls of 33, 29 and 42 ps and skews of 10, 7 and 17 ps at tt, ss and ff, and 44 ps at ff
        and 3.0 V).
+
+Review of the second-version plan
+---------------------------------
+
+The plan for the second version (buffer without memory, power-down, every block drawn and the
+four-input multiplexer) was reviewed by reading and hand calculation before the buffer was
+changed. The rows below are the findings that the buffer and the run-time work answer. The
+findings on power-down and on the drawn chain come with those parts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B3
+     - At the hold edge at ff the pedestal puts about 20 fC through the cascode's overlap. A
+       cascode gate leg of 3 ns moves by about 13 mV, the source device is near triode at the
+       top of the range, and about half of the change reaches hold through the follower, so the
+       5 to 24 ns droop fit would read -10 to -27 uV/ns against the limit of 10.
+     - high
+     - The cascode gate comes from a leg of its own that settles in about 1 ns (120 uA into a
+       stacked diode pair). Both devices' operating region at out = 2.56 V (ss, 3.0 V, in at
+       1.3 V) is stated beside them. The droop bench ran at ff on the schematic before the
+       drawing (3.68 uV/ns).
+     - The droop row at every corner, 6.45 uV/ns at ff on the extracted core in a single run of
+       the droop bench, and the step_error row.
+   * - B5
+     - Extracting the chain and adding the multiplexer grows the circuit to about 400 MOS, and
+       the present benches scaled to it take about 530 CPU minutes, 66 to 110 minutes of wall
+       time on 8 cores. The sim bench at ss already took 21 minutes of one thread.
+     - medium
+     - The sim benches settle for 20 clocks in place of 100, the core may be simulated from its
+       own extraction with parallel fingers merged, and the README keeps each bench's CPU time.
+     - The CPU table and the clean-clone CI time in the README.
+
+Review of the first version as built
+------------------------------------
+
+The first version was reviewed from its cells, configurations, pending list, faults, layout,
+README, datasheet and design notes, with one clean-clone CI run and runs outside the project on
+the extracted core. Power-down (M3) comes with the pd port.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - A full-scale step left the next held sample 7.7 mV low at tt and 90 samples passed before
+       it came within half an LSB. An input alternating between 0.5 and 1.3 V every clock, run
+       outside the project on the extracted core, left every held sample 3.1 to 5.1 mV from a
+       circuit held at that level (-43.8 to -46.5 dB of full scale).
+     - high
+     - The buffer without memory of the design notes, and the project row step_error of 0.2 mV.
+     - The step_error row at every corner. The fault ``cascode_on_filter`` puts the cascode gate
+       back on the filtered gate and reads 7.62 mV at tt.
+   * - M2
+     - In a clean-clone CI every sim run took 17 to 21 minutes of one thread (ss the longest),
+       against signoff's 30-minute limit for one run, and the model fault's rerun of the model
+       bench took 21 minutes with other runs sharing the machine.
+     - medium
+     - Shorter settling in the sim benches and the CPU time of each bench in the README.
+     - The README's CPU table and CI time.
+   * - M4
+     - 10 mV of supply ripple during hold moved out by 0.28 to 0.34 mV (-29.4 to -31.2 dB), near
+       half an LSB, and nothing printed it.
+     - medium
+     - The supply_rejection bench, its datasheet table and a project stretch row of -40 dB at
+       out.
+     - ``supply_rejection_out_db`` and ``supply_rejection_hold_db`` at every corner.
+   * - M5
+     - The feedthrough bench's .ac cross-check in hold ran with the floating hold node where
+       leakage puts it, below the input range at ff.
+     - low
+     - For the .ac only, the hold node is held at its level at the end of the transient.
+     - ``feedthrough_ac_db`` and ``feedthrough_ac_hold_v`` at every corner.

@@ -441,8 +441,14 @@ proc draw_buffer {x y} {
     set slot_x1 [lindex $columns 3]
     set top [expr {[lindex $row_y 1] + $tile_h}]
     set edge_x0 [expr {$sheet_x1 + 0.44}]
-    set right [expr {$edge_x0 + 0.9}]
-    set edge_x [expr {($edge_x0 + $right) / 2.0}]
+    set inner [expr {$edge_x0 + 0.9}]
+    set edge_x [expr {($edge_x0 + $inner) / 2.0}]
+
+    # cascode gate column outside the sheet, pins on its far side
+    set leg_x [expr {$inner + 1.0}]
+    set right [expr {$leg_x + 13.2}]
+    set pin_x0 [expr {$right - 0.9}]
+    set pin_x [expr {$right - 0.45}]
 
     # filter capacitor tiles
     set index 0
@@ -476,7 +482,7 @@ proc draw_buffer {x y} {
     set bus_y1 [expr {$cap_y + 22.49}]
     set middle [lindex $columns 2]
     rect m4 $x $bus_y0 [expr {$middle + 1.2}] $bus_y1
-    rect m4 [expr {$middle + 20.2}] $bus_y0 $right $bus_y1
+    rect m4 [expr {$middle + 20.2}] $bus_y0 $inner $bus_y1
     rect m4 [expr {$middle + 0.4}] [expr {$cap_y + 20.9}] [expr {$middle + 1.2}] $bus_y1
     rect m4 [expr {$middle + 20.2}] [expr {$cap_y + 20.9}] [expr {$middle + 21.0}] $bus_y1
     foreach column {0 1 3 4} {
@@ -521,11 +527,10 @@ proc draw_buffer {x y} {
     set diode [mos xrefc p 20 2 $column_x [expr {$bias_y + 25.0 - 22.82}] 0 0.5]
     rect li [expr {$column_x - 0.085}] [dict get $diode ring_y1] [expr {$column_x + 0.085}] [dict get $reference ring_y0]
 
-    # mid and gate straps run across the shared ring
+    # mid strap runs across the shared ring, the two gate lines stay apart
     set mid_y [dict get $source drain_y]
     rect m2 [expr {[dict get $cascode right] - 0.1}] [expr {$mid_y - 0.21}] [expr {[dict get $source left] + 0.1}] [expr {$mid_y + 0.21}]
     set gate_y [dict get $source gate_y]
-    rect m2 [expr {[dict get $cascode gate_x1]}] [expr {$gate_y - 0.21}] [expr {[dict get $source gate_x0]}] [expr {$gate_y + 0.21}]
 
     # avdd from the source strap to the reference, the wells and the sheet
     set avdd_y [dict get $source source_y]
@@ -543,7 +548,7 @@ proc draw_buffer {x y} {
     set cascode_y [dict get $cascode source_y]
     rect m2 [expr {$out_x - 0.2}] [expr {$cascode_y - 0.21}] [expr {[dict get $cascode left] + 0.1}] [expr {$cascode_y + 0.21}]
     rect m2 [expr {$out_x - 0.2}] [expr {$cascode_y - 0.21}] [expr {$out_x + 0.2}] [expr {$out_y + 0.21}]
-    rect m2 [expr {[dict get $follower right] - 0.1}] [expr {$out_y - 0.21}] $right [expr {$out_y + 0.21}]
+    rect m2 [expr {[dict get $follower right] - 0.1}] [expr {$out_y - 0.21}] $inner [expr {$out_y + 0.21}]
     cut via2 $edge_x $out_y
     rect m3 $edge_x0 [expr {$out_y - 0.4}] $right [expr {$out_y + 0.4}]
 
@@ -585,7 +590,7 @@ proc draw_buffer {x y} {
 
     # ibuf from the diode drain through the resistor end to the right edge
     set end_x [expr {$resistor_x + 0.74}]
-    rect m2 [expr {[dict get $diode right] - 0.1}] [expr {$ibuf_y - 0.21}] $right [expr {$ibuf_y + 0.21}]
+    rect m2 [expr {[dict get $diode right] - 0.1}] [expr {$ibuf_y - 0.21}] $inner [expr {$ibuf_y + 0.21}]
     rect m1 [expr {$end_x - 0.17}] [expr {$ibuf_y - 0.3}] [expr {$end_x + 0.17}] [expr {$ibuf_y + 0.3}]
     cut viali $end_x $ibuf_y
     cut via1 $end_x $ibuf_y
@@ -596,16 +601,66 @@ proc draw_buffer {x y} {
     set gate_x [expr {[dict get $source gate_x1] - 0.2}]
     set route_y [expr {[dict get $source ring_y1] + 1.2}]
     rect m2 [expr {$gate_x - 0.2}] [expr {$gate_y - 0.2}] [expr {$gate_x + 0.2}] [expr {$route_y + 0.2}]
-    rect m2 [expr {$gate_x - 0.2}] [expr {$route_y - 0.2}] $right [expr {$route_y + 0.2}]
+    rect m2 [expr {$gate_x - 0.2}] [expr {$route_y - 0.2}] $inner [expr {$route_y + 0.2}]
     set end_x [expr {$resistor_x + 4.06}]
     set end_y [expr {$resistor_y + 30.215}]
     rect m1 [expr {$end_x - 0.17}] [expr {$end_y - 0.3}] [expr {$end_x + 0.17}] [expr {$end_y + 0.3}]
     cut viali $end_x $end_y
     cut via1 $end_x $end_y
     rect m2 [expr {$end_x - 0.2}] [expr {$end_y - 0.2}] [expr {$end_x + 0.2}] $route_y
-    rect m3 $edge_x0 [expr {$route_y - 0.4}] $right [expr {$route_y + 0.4}]
+    rect m3 $edge_x0 [expr {$route_y - 0.4}] $inner [expr {$route_y + 0.4}]
     stack $edge_x $route_y m2 m4
-    rect m4 $edge_x0 $bus_y0 $right [expr {$route_y + 0.4}]
+    rect m4 $edge_x0 $bus_y0 $inner [expr {$route_y + 0.4}]
+
+    # cascode gate leg, diode below its reference as in the ibuf column
+    set leg_diode [mos xcascode_diode p 20 12 $leg_x [expr {$y + 4.0}] 0 0.5]
+    set leg_reference [mos xcascode_ref p 10 6 $leg_x [expr {[dict get $leg_diode ring_y1] + 0.8}] 0 1]
+    rect li [expr {$leg_x - 0.085}] [dict get $leg_diode ring_y1] [expr {$leg_x + 0.085}] [dict get $leg_reference ring_y0]
+    set stub_x [expr {$leg_x + 1.47}]
+    set diode_top [dict get $leg_diode gate_y]
+    set reference_bar [expr {[dict get $leg_reference ring_y0] + 0.69}]
+    rect m2 [expr {$stub_x - 0.2}] [expr {$diode_top - 0.2}] [expr {$stub_x + 0.2}] [expr {$reference_bar + 0.16}]
+    rect m1 [expr {$stub_x - 0.16}] [expr {$reference_bar - 0.13}] [expr {$stub_x + 0.16}] [expr {$reference_bar + 0.13}]
+    cut via1 $stub_x $reference_bar
+    set icascode_y [dict get $leg_diode drain_y]
+    set diode_bar [expr {[dict get $leg_diode ring_y0] + 0.69}]
+    rect m2 [expr {$stub_x - 0.2}] [expr {$diode_bar - 0.16}] [expr {$stub_x + 0.2}] $icascode_y
+    rect m1 [expr {$stub_x - 0.16}] [expr {$diode_bar - 0.13}] [expr {$stub_x + 0.16}] [expr {$diode_bar + 0.13}]
+    cut via1 $stub_x $diode_bar
+
+    # cascode_mid around the diode's side
+    set mid_x [expr {[dict get $leg_diode ring_x1] + 0.35}]
+    set mid_low [dict get $leg_diode source_y]
+    set mid_high [dict get $leg_reference drain_y]
+    rect m2 [expr {[dict get $leg_diode right] - 0.1}] [expr {$mid_low - 0.21}] [expr {$mid_x + 0.2}] [expr {$mid_low + 0.21}]
+    rect m2 [expr {[dict get $leg_reference right] - 0.1}] [expr {$mid_high - 0.21}] [expr {$mid_x + 0.2}] [expr {$mid_high + 0.21}]
+    rect m2 [expr {$mid_x - 0.2}] [expr {$mid_low - 0.21}] [expr {$mid_x + 0.2}] [expr {$mid_high + 0.21}]
+
+    # avdd to the reference's source and the ring, down an m4 line to the bottom strap
+    set leg_avdd_y [dict get $leg_reference source_y]
+    set leg_tie [tie $leg_reference right $leg_avdd_y]
+    rect m1 [expr {$leg_tie - 0.16}] [expr {$leg_avdd_y - 0.3}] [expr {$leg_tie + 0.16}] [expr {$leg_avdd_y + 0.3}]
+    cut via1 $leg_tie $leg_avdd_y v
+    set avdd_x [expr {$leg_tie + 0.8}]
+    rect m2 [expr {[dict get $leg_reference right] - 0.1}] [expr {$leg_avdd_y - 0.21}] [expr {$avdd_x + 0.25}] [expr {$leg_avdd_y + 0.21}]
+    stack $avdd_x $leg_avdd_y m2 m4
+    rect m4 [expr {$avdd_x - 0.4}] $y [expr {$avdd_x + 0.4}] [expr {$leg_avdd_y + 0.25}]
+
+    # the cascode gate line climbs over the source, crosses above the bias column and comes
+    # down the leg's left side to the diode's gate line
+    set track_y [expr {($route_y + $out_y) / 2.0}]
+    set climb_x [expr {[dict get $cascode gate_x1] - 0.2}]
+    set cascode_gate_y [dict get $cascode gate_y]
+    rect m2 [expr {$climb_x - 0.2}] [expr {$cascode_gate_y - 0.2}] [expr {$climb_x + 0.2}] [expr {$track_y + 0.2}]
+    set down_x [expr {$inner + 0.5}]
+    rect m2 [expr {$climb_x - 0.2}] [expr {$track_y - 0.2}] [expr {$down_x + 0.2}] [expr {$track_y + 0.2}]
+    rect m2 [expr {$down_x - 0.2}] [expr {$diode_top - 0.21}] [expr {$down_x + 0.2}] [expr {$track_y + 0.2}]
+    rect m2 [expr {$down_x - 0.2}] [expr {$diode_top - 0.21}] [dict get $leg_diode gate_x0] [expr {$diode_top + 0.21}]
+
+    # icascode out along the diode's drain strap
+    rect m2 [expr {[dict get $leg_diode right] - 0.1}] [expr {$icascode_y - 0.21}] $right [expr {$icascode_y + 0.21}]
+    cut via2 $pin_x $icascode_y
+    rect m3 $pin_x0 [expr {$icascode_y - 0.4}] $right [expr {$icascode_y + 0.4}]
 
     return [dict create \
         avdd [list m4 $x $y $right [expr {$y + 3.55}]] \
@@ -613,6 +668,7 @@ proc draw_buffer {x y} {
         hold [list m3 [expr {$hold_x - 0.3}] [expr {$top - 0.7}] [expr {$hold_x + 0.3}] $top] \
         out [list m3 $edge_x0 [expr {$out_y - 0.4}] $right [expr {$out_y + 0.4}]] \
         ibuf [list m3 $edge_x0 [expr {$ibuf_y - 0.4}] $right [expr {$ibuf_y + 0.4}]] \
+        icascode [list m3 $pin_x0 [expr {$icascode_y - 0.4}] $right [expr {$icascode_y + 0.4}]] \
         outline [list $x $y $right $top]]
 }
 
@@ -689,6 +745,7 @@ proc draw_core {} {
     pin inbt m2 [expr {$east - 0.6}] [expr {$inbt_y - 0.21}] $east [expr {$inbt_y + 0.21}]
     pin clk m3 $west $y0 [expr {$west + 0.6}] $y1
     pin ibuf {*}[dict get $buffer ibuf]
+    pin icascode {*}[dict get $buffer icascode]
     pin out {*}[dict get $buffer out]
     foreach {name layer x0 y0 x1 y1} [list hold m4 [expr {$axis - 0.5}] -10 [expr {$axis + 0.5}] -9 \
             phi m3 3.4 12 3.8 12.5 phib m3 2.7 12 3.1 12.5] {

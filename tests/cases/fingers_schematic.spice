@@ -1,0 +1,3 @@
+.subckt fingers_schematic vdd vss a b
+xn a g vss stage
+.ends

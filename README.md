@@ -17,7 +17,7 @@ Section II.B, adapted to bulk CMOS with 5 V devices.
                v                               ^ clk           = Ch 1 pF
  vcm ----> invert ==> condition 1 ==> condition 2 ---inb---> cancelling gate (always off) --+
            (PMOS)     (PMOS, PMOS SF)  (NMOS, NMOS SF) --inbt--> dummy gate (always off)
- ibias --> bias mirrors --> invert tails, conditioning stages, buffer (own filtered leg)
+ ibias --> bias mirrors --> invert tails, conditioning stages, buffer (filtered source leg, cascode leg)
 ```
 
 ## Results
@@ -73,9 +73,9 @@ above its Vdsat over the input range at the eight extremes (`runs/headroom.txt`)
 ![wurch_core layout](doc/wurch_core.png)
 
 The core is drawn by `layout/wurch_core.tcl` in Magic from the PDK's device generators, and
-`layout/picture.py` draws `doc/wurch_core.png` from its GDS with KLayout. It covers 12,632 um2
-and extracts to 1,310 fF of wiring capacitance (`wurch_core.area_um2` and
-`wurch_core.wiring_fF` of `signoff run signoff/wurch_core.toml`), and to 148 MOS, one a finger.
+`layout/picture.py` draws `doc/wurch_core.png` from its GDS with KLayout. It covers 14,120 um2
+and extracts to 1,438 fF of wiring capacitance (`wurch_core.area_um2` and
+`wurch_core.wiring_fF` of `signoff run signoff/wurch_core.toml`), and to 166 MOS, one a finger.
 
 | Pair | How it is drawn |
 |---|---|
@@ -84,6 +84,7 @@ and extracts to 1,310 fF of wiring capacitance (`wurch_core.area_um2` and
 | hold capacitor | below the sampling gate, top plate on hold, bottom plate on avss, no route over it |
 | phi and phib | side by side on metal3 from the clock sharpener to the sampling gate, about 20 and 18 um long |
 | buffer mirror | reference devices in a column beside the source device, fingers in the same orientation, wells on avdd |
+| cascode gate leg | its diode and reference stacked in a column of their own at the east edge, outside the filter capacitor, joined to the cascode's gate over the bias column on metal2 |
 
 ## Ports
 
@@ -97,17 +98,21 @@ and extracts to 1,310 fF of wiring capacitance (`wurch_core.area_um2` and
 | clk | clock | 0 to avdd | 20 MHz, high is track |
 | out | analog output | 1.3 to 2.6 V | hold plus one Vsg, drives the DAC (1 pF) |
 
+Inside `wurch`, `wurch_bias` feeds `wurch_core` on two nets: `ibuf` (20 uA into the filtered source leg of
+the buffer) and `icascode` (120 uA into the buffer's cascode gate leg). Both are ports of `wurch_core` and
+of `wurch_bias` only.
+
 ## Blocks
 
 | Cell | Function |
 |---|---|
-| `wurch_bias` | NMOS diode on ibias and mirror legs for the invert tails, the conditioning stages and the buffer (filtered) |
+| `wurch_bias` | NMOS diode on ibias and mirror legs for the invert tails, the conditioning stages and the buffer's two legs (filtered) |
 | `wurch_invert` | degenerated PMOS pair, in against vcm, cascoded tails, res_high_po loads to avss |
 | `wurch_condition_p` | first conditioning stage: PMOS pair, loads to avss, PMOS followers in their own wells |
 | `wurch_condition_n` | second conditioning stage: NMOS pair, loads to avdd, NMOS followers in isolated p-wells; drives inb and inbt |
 | `wurch_gates` | sampling gate (NMOS 60/0.5, PMOS 4/0.5), equal cancelling and dummy gates, 1 pF hold capacitor |
 | `wurch_clock` | inverter chain from clk to phi (four inversions) and phib (three), delay-matched |
-| `wurch_buffer` | PMOS follower with its n-well on out, cascoded 0.3 mA source, filtered mirror gate |
+| `wurch_buffer` | PMOS follower with its n-well on out, cascoded 0.3 mA source with a filtered source gate and a cascode gate from its own 120 uA leg |
 | `wurch_core` | the drawn core: `wurch_gates`, `wurch_clock` and `wurch_buffer`, with hold, phi and phib as inner nets |
 | `wurch_wires` | estimated wire loads of the routes outside the core |
 | `wurch` | top level |
@@ -139,12 +144,13 @@ Other targets:
 | Target | What it does |
 |---|---|
 | `make layout-gds` | draws the core into `build/layout/wurch_core.gds` |
+| `make layout-extract` | the core's flat Magic extraction with its parallel fingers merged (m and mult), `build/layout/wurch_core_merged.spice`, for a configuration that sets `extracted`; no configuration uses it yet (design notes, "Merged extraction and the SFDR scatter") |
 | `make layout` | draws the core and its picture, runs `signoff run signoff/wurch_core.toml` (DRC in KLayout and Magic, LVS, extraction, the core's bandwidth row), then the sim and feedthrough benches on the extraction at `CORNER` |
 | `make feedthrough`, `make droop`, `make bandwidth` | one bench at `CORNER` |
 | `make headroom` | least Vds - Vdsat of the copy chain at the eight extremes of process, supply and temperature, schematic, into `runs/headroom.txt` |
 | `make model` | the model bench at the three corners (`build/model/signoff`), then SFDR of the fitted model over amplitude (0 to -40 dBFS) and frequency (up to 9.98 MHz) on 1,024 coherent samples into `runs/model_sweep.csv`, failed points too |
 | `make model-test` | the model's self-checking testbench `model/tb_wurch.sv` in Icarus |
-| `make characterise` | the datasheet's benches (transfer, step, powerup, noise, droop against temperature, ron_devices, ibias, feedthrough_sweep) at the corners, into `runs/characterise.txt`, failures too |
+| `make characterise` | the datasheet's benches (transfer, powerup, noise, droop against temperature, ron_devices, ibias, feedthrough_sweep) at the corners, into `runs/characterise.txt`, failures too |
 | `make datasheet` | `doc/datasheet.rst` and its curves, from the runs that exist |
 | `make crossings` | the copy, track, droop and bandwidth benches once at the crossings that the corners leave out (ff and ss at 3.0 V and 3.6 V with -40 C and 125 C, and tt transistors with resistors and capacitors both low or both high at -40, 25 and 125 C), into `runs/crossings.txt`, failures too |
 
@@ -154,14 +160,16 @@ Corners are tt_3v3_25, ss_3v0_m40 (resistors and capacitors high) and ff_3v6_125
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| `sim` | whole circuit, 100 settling clocks and 128 held samples at 20 MS/s, 1.09375 MHz at 0.8 Vpp, reltol 2e-5 | `sfdr_dbc`, `idd_ma`, `phi_fall_ns`, `phi_skew_ps` |
+| `sim` | whole circuit, 20 settling clocks and 128 held samples at 20 MS/s, 1.09375 MHz at 0.8 Vpp, reltol 2e-5 | `sfdr_dbc`, `idd_ma`, `phi_fall_ns`, `phi_skew_ps` |
 | `sim_9m5` | the same at 9.53125 MHz | `sfdr_dbc` |
-| `feedthrough` | whole circuit, clk held low after one track phase, 9.53125 MHz at 0.8 Vpp, and an .ac run in hold as a cross-check | `feedthrough_db`, `feedthrough_out_db`, `feedthrough_ac_db`, `copy_gain_db`, `copy_phase_deg` |
+| `feedthrough` | whole circuit, clk held low after one track phase, 9.53125 MHz at 0.8 Vpp, and an .ac run in hold as a cross-check with the hold node held at its level at the end of the transient | `feedthrough_db`, `feedthrough_out_db`, `feedthrough_ac_db`, `feedthrough_ac_hold_v`, `copy_gain_db`, `copy_phase_deg` |
 | `feedthrough_reference` | the same stimulus on a core whose cancelling input sits on mid-rail, and a whole circuit on a DC input as the null case | `feedthrough_nocancel_db`, `feedthrough_floor_db` |
 | `droop` | in at 0.5 V and 1.3 V, one hold edge, slope of hold 5 to 24 ns after it; a lone 1 pF capacitor is the null case | `droop_uv_per_ns` (larger magnitude), `droop_null_uv_per_ns` |
 | `bandwidth` | AC from the source to out, clk held high, in at 0.9 V | `f3db_mhz` |
-| `bandwidth` of `signoff/wurch_core.toml` | the core alone from a 50 ohm source, clk high through 200 ohm, 20 uA from ibuf, inb and inbt at half the supply through 300 ohm, 1 pF on out | `f3db_mhz` |
+| `bandwidth` of `signoff/wurch_core.toml` | the core alone from a 50 ohm source, clk high through 200 ohm, 20 uA from ibuf and 120 uA from icascode, inb and inbt at half the supply through 300 ohm, 1 pF on out | `f3db_mhz` |
 | `model` | command `model/agreement.py`: block runs on the extracted core (couplings of the off gates and the copy at 9.53125 MHz, tracking and hold capacitance, turn-off instant, pedestal, leakage and buffer over 0.3 to 1.5 V), the fitted table, the model on the feedthrough stimulus and the 1.09375 MHz record, and the feedthrough deck on transistors | `feedthrough_model_db`, `feedthrough_transistor_db`, `feedthrough_error_db`, `sfdr_model_dbc`, and the main parameters |
+| `step` | three whole circuits: in steps from 0.5 to 1.3 V in the middle of a hold and back 20 clocks later, beside circuits held at 1.3 V and at 0.5 V; 20 held samples each way | `step_error_up_mv`, `step_error_down_mv`, `step_error_mv` (larger magnitude), `step_samples_to_half_lsb` |
+| `supply_rejection` | whole circuit with 10 mV of 9.53125 MHz ripple on avdd, in at 0.9 V, clk held low after 450 ns of track, beside a circuit on a quiet supply whose traces are subtracted | `supply_rejection_out_db`, `supply_rejection_hold_db`, `supply_rejection_track_db`, `supply_rejection_null_db` |
 | `copy` | copy chain alone, 150 fF on inb and inbt | copy gain and phase |
 | `track` | the core with ideal copies on inb and inbt | phi fall, skew, pedestals, bandwidth, droop |
 
