@@ -33,35 +33,51 @@ couplings of 1.57 fF a gate.
 
 | Figure | Limit | tt_3v3_25 | ss_3v0_m40 | ff_3v6_125 | Bench | Schematic (tt/ss/ff) |
 |---|---|---|---|---|---|---|
-| feedthrough at hold, 9.53125 MHz (dB) | -60 or less | -83.2 | -70.3 | -66.8 | feedthrough | -87.4 / -75.2 / -73.2 |
-| feedthrough, worst of 30 mismatch samples (dB) | -52 or less | -80.3 | | | feedthrough | -83.9 |
-| feedthrough at out (dB) | | -83.2 | -70.4 | -67.1 | feedthrough | -87.2 / -75.3 / -73.6 |
-| feedthrough, .ac in hold (dB) | | -81.0 | -69.0 | -67.9 | feedthrough | -84.5 / -74.7 / -74.3 |
+| feedthrough at hold, 9.53125 MHz (dB) | -60 or less | -83.2 | -70.2 | -66.7 | feedthrough | -87.4 / -75.2 / -73.2 |
+| feedthrough, worst of 30 mismatch samples (dB) | -52 or less | -80.7 | | | feedthrough | -83.9 |
+| feedthrough at out (dB) | | -83.2 | -70.3 | -66.8 | feedthrough | -87.2 / -75.3 / -73.6 |
+| feedthrough, .ac in hold, hold node at its transient level (dB) | | -80.9 | -69.0 | -67.8 | feedthrough | -84.5 / -74.7 / -74.3 |
 | copy gain, inb against in (dB) | | +0.15 | +1.14 | -1.28 | feedthrough | +0.15 / +1.13 / -1.28 |
 | copy phase error (degrees) | | -1.41 | +0.34 | -3.14 | feedthrough | -1.37 / +0.38 / -3.08 |
-| feedthrough, cancelling input on mid-rail (dB) | | -51.4 | -52.2 | -50.6 | feedthrough_reference | -57.2 / -58.1 / -56.3 |
-| feedthrough null case, DC input (dB) | -80 or less | -111.8 | -119.1 | -105.4 | feedthrough_reference | -112.9 / -120.2 / -105.9 |
-| SFDR at 1.09375 MHz (dBc) | 58 or more | 75.8 | 61.7 | 68.5 | sim | 77.7 / 65.2 / 64.5 |
-| SFDR at 1.09375 MHz, ff, 125 C, 3.0 V (dBc) | 58 or more | | | 77.0 | sim | 72.0 |
+| feedthrough, cancelling input on mid-rail (dB) | | -51.4 | -52.2 | -50.5 | feedthrough_reference | -57.2 / -58.1 / -56.3 |
+| feedthrough null case, DC input (dB) | -80 or less | -146.5 | -153.3 | -139.5 | feedthrough_reference | -112.9 / -120.2 / -105.9 |
+| SFDR at 1.09375 MHz (dBc) | 58 or more | 75.2 | 61.6 | 69.1 | sim | 77.7 / 65.2 / 64.5 |
+| SFDR at 1.09375 MHz, ff, 125 C, 3.0 V (dBc) | 58 or more | | | 75.9 | sim | 72.0 |
 | largest spur at 1.09375 MHz (bin of 64) | | 14 | 14 | 14 | sim | 1 at tt, 14 at ff |
-| SFDR at 9.53125 MHz (dBc) | 58 or more, stretch | 66.3 | 58.4 | 69.9 | sim_9m5 | 67.6 / 60.7 / 65.5 |
-| supply current (mA) | 2.5 or less at tt | 1.28 | 1.23 | 1.34 | sim | 1.27 / 1.22 / 1.33 |
+| SFDR at 9.53125 MHz (dBc) | 58 or more, stretch | 64.7 | 57.9 | 67.9 | sim_9m5 | 67.6 / 60.7 / 65.5 |
+| supply current (mA) | 2.5 or less at tt | 1.40 | 1.36 | 1.46 | sim | 1.27 / 1.22 / 1.33 |
 | phi fall time at the sampling gate (ns) | | 0.033 | 0.029 | 0.041 | sim | 0.034 / 0.031 / 0.041 |
 | phib rise less phi fall (ps) | | 9 | 7 | 17 | sim | 4 / 2 / 11 |
-| model feedthrough, 9.53125 MHz (dB) | -60 or less (project) | -83.1 | -70.3 | -66.9 | model | |
-| model feedthrough against the transistors (dB) | 3 or less | 0.15 | 0.01 | 0.07 | model | |
-| model SFDR at 1.09375 MHz (dBc) | | 73.5 | 61.3 | 68.9 | model | |
-| droop at 125 C, larger of 0.5 V and 1.3 V (uV/ns) | 10 or less | 4.08 | 4.55 | 3.86 | droop | 2.03 / 2.26 / 2.06 |
+| model feedthrough, 9.53125 MHz (dB) | -60 or less (project) | -83.3 | -70.3 | -66.7 | model | |
+| model feedthrough against the transistors (dB) | 3 or less | 0.03 | 0.02 | 0.02 | model | |
+| model SFDR at 1.09375 MHz (dBc) | | 73.8 | 61.0 | 69.0 | model | |
+| droop at 125 C, larger of 0.5 V and 1.3 V (uV/ns) | 10 or less | 7.03 | 7.62 | 6.45 | droop | 2.03 / 2.26 / 2.06 |
 | droop null case (uV/ns) | 20 dB below 10 | 3e-11 | 3e-11 | 3e-11 | droop | 3e-11 |
-| track bandwidth, source to out (MHz) | 150 or more | 265 | 272 | 250 | bandwidth | 301 / 305 / 288 |
-| track bandwidth of the core alone (MHz) | 150 or more | 262 | 270 | 245 | bandwidth of wurch_core | |
+| track bandwidth, source to out (MHz) | 150 or more | 255 | 262 | 238 | bandwidth | 301 / 305 / 288 |
+| track bandwidth of the core alone (MHz) | 150 or more | 251 | 260 | 234 | bandwidth of wurch_core | |
+| first held sample after a full-scale step, either way (mV) | 0.2 or less (project) | 0.123 | 0.120 | 0.139 | step | |
+| held samples until within half an LSB after the step | | 1 | 1 | 1 | step | |
+| supply ripple at out in hold, 10 mV at 9.53125 MHz (dB) | -40 or less, stretch (project) | -33.9 | -34.4 | -32.9 | supply_rejection | |
+| supply ripple on the hold node in hold (dB) | | -37.8 | -38.6 | -36.8 | supply_rejection | |
+| supply ripple at out in track (dB) | | -40.3 | -40.6 | -39.4 | supply_rejection | |
 
 The tone's bin is 7, so bin 14 is the second harmonic, which is the largest spur at every
 corner. The schematic column was read at reltol 1e-4. The sim benches now run at reltol 2e-5,
 where SFDR on the extracted core agrees with a run at 5e-5 within 0.6 dB (design notes, "SFDR
 tolerance on the extracted core"). The stretch rows of the specification are feedthrough of
--66 dB, met at every corner, and SFDR of 64 dBc, missed at ss (61.7 dBc) after three recorded
-attempts (design notes, "Second harmonic at ss", and `signoff/pending`). The model rows come
+-66 dB, met at every corner, and SFDR of 64 dBc, missed at ss (61.6 dBc) after four recorded
+attempts (design notes, "Second harmonic at ss", and `signoff/pending`). The project's stretch
+rows are missed too: SFDR at 9.53125 MHz at ss (57.9 dBc, where the first-version buffer read
+58.4 dBc), and supply ripple at out at every corner, 3.5 to 4 dB better than the -29.4 to
+-31.2 dB of the first-version buffer but short of -40 dB. Both are listed in `signoff/pending`.
+
+The buffer's cascode gate now has a leg of its own (design notes, "Buffer without memory"), so a
+full-scale step no longer leaves the next held sample 7.7 mV off, and the sim benches settle for
+20 clocks in place of 100. A sim run at tt on the first deck length (228 clocks, core
+extracted) reads 75.215 dBc from samples 100 to 227 and 75.217 dBc from samples 20 to 147, and
+67.110 and 67.081 dBc at 3.0 V. Droop at 125 C rose from 3.9 to 4.6 uV/ns to 6.5 to 7.6 uV/ns,
+mostly the cascode gate's recovery from the pedestal inside the droop window, and the supply
+current by the leg's 120 uA. The model rows come
 from the model bench, which fits the real-number model at each corner from its own block runs
 on the extracted core and runs the feedthrough deck on the transistors beside it.
 Droop is judged at 125 C at every corner, so its columns are tt, ss and ff transistors at
@@ -168,7 +184,7 @@ Corners are tt_3v3_25, ss_3v0_m40 (resistors and capacitors high) and ff_3v6_125
 | `bandwidth` | AC from the source to out, clk held high, in at 0.9 V | `f3db_mhz` |
 | `bandwidth` of `signoff/wurch_core.toml` | the core alone from a 50 ohm source, clk high through 200 ohm, 20 uA from ibuf and 120 uA from icascode, inb and inbt at half the supply through 300 ohm, 1 pF on out | `f3db_mhz` |
 | `model` | command `model/agreement.py`: block runs on the extracted core (couplings of the off gates and the copy at 9.53125 MHz, tracking and hold capacitance, turn-off instant, pedestal, leakage and buffer over 0.3 to 1.5 V), the fitted table, the model on the feedthrough stimulus and the 1.09375 MHz record, and the feedthrough deck on transistors | `feedthrough_model_db`, `feedthrough_transistor_db`, `feedthrough_error_db`, `sfdr_model_dbc`, and the main parameters |
-| `step` | three whole circuits: in steps from 0.5 to 1.3 V in the middle of a hold and back 20 clocks later, beside circuits held at 1.3 V and at 0.5 V; 20 held samples each way | `step_error_up_mv`, `step_error_down_mv`, `step_error_mv` (larger magnitude), `step_samples_to_half_lsb` |
+| `step` | three whole circuits: in steps from 0.5 to 1.3 V in the middle of a hold and back 20 clocks later, beside circuits held at 1.3 V and at 0.5 V; 20 held samples each way | `step_error_up_mv`, `step_error_down_mv`, `step_error_mv` (larger magnitude), `step_settled` (0 when the error is still above half an LSB within the last 5 of the 20 samples), `step_samples_to_half_lsb` (when settled) |
 | `supply_rejection` | whole circuit with 10 mV of 9.53125 MHz ripple on avdd, in at 0.9 V, clk held low after 450 ns of track, beside a circuit on a quiet supply whose traces are subtracted | `supply_rejection_out_db`, `supply_rejection_hold_db`, `supply_rejection_track_db`, `supply_rejection_null_db` |
 | `copy` | copy chain alone, 150 fF on inb and inbt | copy gain and phase |
 | `track` | the core with ideal copies on inb and inbt | phi fall, skew, pedestals, bandwidth, droop |
@@ -184,12 +200,25 @@ with `--schematic` has no coupling onto hold at all and says nothing about feedt
 `copy` and `track` benches have no row, so `signoff run` leaves them out, and `make crossings`
 runs them.
 
-The CPU time of one run of each bench at tt_3v3_25 on the extracted core, one ngspice thread,
-measured with `signoff sim ... --corner tt_3v3_25` in this tree, is about 10 minutes for sim
-(228 clocks at reltol 2e-5) and for sim_9m5, 4 min 45 s for model, 45 s for feedthrough, 82 s
-for feedthrough_reference, 19 s for droop and 3 s for each bandwidth bench. One `signoff run
-signoff/wurch.toml` in this tree, faults included, took 24 min 40 s on 8 cores (118 CPU
-minutes), and `signoff run signoff/wurch_core.toml` takes about 12 s.
+The CPU time of each bench at tt_3v3_25 on the extracted core, one ngspice thread a run, was
+measured with `/usr/bin/time signoff sim signoff/wurch.toml BENCH --corner tt_3v3_25 --samples 0`
+on this landing, all benches started together on 8 cores:
+
+| Bench | CPU time at tt | Runs in one `signoff run` |
+|---|---|---|
+| sim | 834 s for its two points (3.3 V and 3.0 V), about 7 min each | 4 |
+| sim_9m5 | 371 s | 3 |
+| model | 327 s | 3, and 3 more for the fault copy_pair_swapped_in_model |
+| step | 184 s | 3, and 3 more for the fault cascode_on_filter |
+| feedthrough_reference | 118 s | 3 |
+| feedthrough | 59 s | 33 (30 mismatch samples), and 6 more for two faults |
+| supply_rejection | 32 s | 3 |
+| droop | 29 s | 3 |
+| bandwidth | 4 s | 3, and 3 for the core |
+
+ss is the slowest corner. One `signoff run signoff/wurch.toml` in this tree, faults included,
+is timed in the section "Continuous integration" below, and `signoff run
+signoff/wurch_core.toml` takes about 15 s.
 
 ## Model
 
