@@ -102,6 +102,11 @@ and every sample within half an LSB from the first. The schematic gives 0.044 to
 rest decays with the 1.2 us of the source filter, which ``mid`` still kicks through the
 source device's overlap, about 4 % a sample.
 
+With the kick gone, the 100 settling clocks of the sim benches were cut to 20. On the record of
+a 228-clock sim run at tt on the extracted core, every window of 128 samples from clock 5 to
+clock 100 reads SFDR within 0.25 dB of the others (75.13 to 75.35 dBc at 3.3 V, 67.08 to
+67.13 dBc at 3.0 V), and the 20-clock window reads 75.217 dBc against 75.215 dBc from clock 100.
+
 Held-sample SFDR and the solver tolerance
 -----------------------------------------
 

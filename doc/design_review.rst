@@ -240,8 +240,10 @@ findings on power-down and on the drawn chain come with those parts.
        the present benches scaled to it take about 530 CPU minutes, 66 to 110 minutes of wall
        time on 8 cores. The sim bench at ss already took 21 minutes of one thread.
      - medium
-     - The sim benches settle for 20 clocks in place of 100, the core may be simulated from its
-       own extraction with parallel fingers merged, and the README keeps each bench's CPU time.
+     - The sim benches settle for 20 clocks in place of 100, and the README keeps each bench's
+       CPU time. The core's extraction with parallel fingers merged runs a sim bench 3.3 times
+       faster but read SFDR 0.86 dB away at tt, so it is built by ``make layout-extract`` and not
+       yet adopted (design notes, "Merged extraction and the SFDR scatter").
      - The CPU table and the clean-clone CI time in the README.
 
 Review of the first version as built
