@@ -220,6 +220,17 @@ ss is the slowest corner. One `signoff run signoff/wurch.toml` in this tree, fau
 is timed in the section "Continuous integration" below, and `signoff run
 signoff/wurch_core.toml` takes about 15 s.
 
+## Continuous integration
+
+`.ci/run` was run on a clean clone of this tree's sign-off commit (44695ed) with an empty HOME on
+8 cores. It exited 0 after 61.7 minutes of wall time and 266 CPU minutes, with SIGNOFF PASS on
+both configurations and all six planted faults caught. The aim of 30 minutes is missed. Of the
+61.7 minutes, `signoff run signoff/wurch.toml` took 30.6 for its rows and 30.1 for its faults,
+and the fault copy_pair_swapped_in_model set the second figure alone, because its rerun of the
+model bench runs the three corners one after another (10.4 to 10.8 minutes each). The sim run at
+ss_3v0_m40 took 15.0 minutes of wall time with every other run sharing the machine, the longest
+of the rows.
+
 ## Model
 
 `model/wurch.sv` is a real-number SystemVerilog model of the whole track-and-hold for chip
