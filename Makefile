@@ -97,7 +97,7 @@ model-test:
 	mkdir -p build/model
 	iverilog -g2012 -o build/model/tb_wurch.vvp model/wurch.sv model/tb_wurch.sv
 	vvp -n build/model/tb_wurch.vvp > build/model/tb_wurch.log 2>&1; status=$$?; cat build/model/tb_wurch.log; \
-		test $$status -eq 0 && grep -q '^tb_wurch: 3 of 3 checks passed' build/model/tb_wurch.log
+		test $$status -eq 0 && grep -q '^tb_wurch: 6 of 6 checks passed' build/model/tb_wurch.log
 
 model-sweep:
 	$(PYTHON) model/sweep.py --out $(MODEL_SWEEP) $(MODEL_PARAMETERS)

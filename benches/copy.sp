@@ -12,7 +12,7 @@ vaux aux 0 {vdd}
 iref aux ibias 10u
 rref aux ibias 10meg
 vbuffer aux buffer_top 0
-xbuffer_diode ibuf ibuf buffer_top aux sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xbuffer_diode ibuf ibuf buffer_top aux sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xcascode_diode icascode icascode aux aux sky130_fd_pr__pfet_g5v0d10v5 w=60 l=1 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
 
 * input from 50 ohm, reference gate
@@ -21,7 +21,7 @@ rsource source in 50
 vcm vcm 0 0.9
 
 * chain
-xbias avdd 0 ibias ibuf icascode invert_bias cascode_in cascode_ref condition_pbias condition_nbias wurch_bias
+xbias avdd 0 0 ibias ibuf icascode invert_bias cascode_in cascode_ref condition_pbias condition_nbias wurch_bias
 xinvert avdd 0 in vcm invert_bias cascode_in cascode_ref invert_p invert_n wurch_invert
 xfirst avdd 0 invert_p invert_n condition_pbias first_p first_n wurch_condition_p
 xsecond avdd 0 first_p first_n condition_nbias inbt inb wurch_condition_n

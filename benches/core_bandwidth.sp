@@ -10,14 +10,14 @@ vcopy copysrc 0 {vdd/2}
 rinb copysrc inb 300
 rinbt copysrc inbt 300
 
-* clock high (track) through 200 ohm, buffer sinks of 20 and 120 uA
+* clock high (track) through 200 ohm, buffer sinks of 40 and 120 uA
 vclk clkdrv 0 {vdd}
 rclk clkdrv clk 200
-ibuf ibuf 0 20u
+ibuf ibuf 0 40u
 icascode icascode 0 120u
 xdac out 0 sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 
-x1 avdd 0 in inb inbt clk ibuf icascode out wurch_core
+x1 avdd 0 0 in inb inbt clk ibuf icascode out wurch_core
 
 .control
 set num_threads=1

@@ -15,7 +15,7 @@ vvcm1 vcmsrc1 0 0.9
 rvcm1 vcmsrc1 vcm1 1k
 ibias1 avdd ibias1 10u
 ribias1 avdd ibias1 10meg
-x1 avdd 0 in1 vcm1 ibias1 clk1 out1 wurch
+x1 avdd 0 0 in1 vcm1 ibias1 clk1 out1 wurch
 xdac1 out1 0 sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 
 * input at 1.3 V
@@ -25,7 +25,7 @@ vvcm2 vcmsrc2 0 0.9
 rvcm2 vcmsrc2 vcm2 1k
 ibias2 avdd ibias2 10u
 ribias2 avdd ibias2 10meg
-x2 avdd 0 in2 vcm2 ibias2 clk2 out2 wurch
+x2 avdd 0 0 in2 vcm2 ibias2 clk2 out2 wurch
 xdac2 out2 0 sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 
 * null case: a lone hold capacitor, which leaks only through the solver

@@ -14,7 +14,7 @@ vvcm vcmsrc 0 0.9
 rvcm vcmsrc vcm 1k
 ibias avdd ibias 10u
 ribias avdd ibias 10meg
-x1 avdd 0 in vcm ibias clk out wurch
+x1 avdd 0 0 in vcm ibias clk out wurch
 xdac out 0 sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 
 * hold level for the .ac, open during the transient

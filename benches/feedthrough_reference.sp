@@ -14,9 +14,9 @@ rsig1 src in1 50
 rclk1 clkdrv1 clk1 200
 vmid midsrc 0 {vdd/2}
 rmid midsrc mid 300
-ibuf1 ibuf1 0 20u
+ibuf1 ibuf1 0 40u
 icascode1 icascode1 0 120u
-x1 avdd 0 in1 mid mid clk1 ibuf1 icascode1 out1 wurch_core
+x1 avdd 0 0 in1 mid mid clk1 ibuf1 icascode1 out1 wurch_core
 xdac1 out1 0 sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 
 * null case: whole circuit on a DC input
@@ -27,7 +27,7 @@ vvcm2 vcmsrc2 0 0.9
 rvcm2 vcmsrc2 vcm2 1k
 ibias2 avdd ibias2 10u
 ribias2 avdd ibias2 10meg
-x2 avdd 0 in2 vcm2 ibias2 clk2 out2 wurch
+x2 avdd 0 0 in2 vcm2 ibias2 clk2 out2 wurch
 xdac2 out2 0 sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 
 .control

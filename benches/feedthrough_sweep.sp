@@ -12,7 +12,7 @@ vvcm1 vcmsrc1 0 0.9
 rvcm1 vcmsrc1 vcm1 1k
 ibias1 avdd ibias1 10u
 ribias1 avdd ibias1 10meg
-x1 avdd 0 in1 vcm1 ibias1 clk1 out1 wurch
+x1 avdd 0 0 in1 vcm1 ibias1 clk1 out1 wurch
 xdac1 out1 0 sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 
 * core alone, cancelling input on mid-rail through the copy's output resistance
@@ -22,9 +22,9 @@ vclk2 clkdrv2 0 0
 rclk2 clkdrv2 clk2 200
 vmid midsrc 0 {vdd/2}
 rmid midsrc mid 300
-ibuf2 ibuf2 0 20u
+ibuf2 ibuf2 0 40u
 icascode2 icascode2 0 120u
-x2 avdd 0 in2 mid mid clk2 ibuf2 icascode2 out2 wurch_core
+x2 avdd 0 0 in2 mid mid clk2 ibuf2 icascode2 out2 wurch_core
 xdac2 out2 0 sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 
 .control

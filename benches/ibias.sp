@@ -12,7 +12,7 @@ vclk clkdrv 0 {vdd}
 rclk clkdrv clk 200
 xdac out 0 sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 
-x1 avdd 0 in vcm ibias clk out wurch
+x1 avdd 0 0 in vcm ibias clk out wurch
 
 .control
 set num_threads=1

@@ -10,7 +10,7 @@ rsig src in 50
 vvcm vcmsrc 0 0.9
 rvcm vcmsrc vcm 1k
 rclk clkdrv clk 200
-x1 avdd 0 in vcm ibias clk out wurch
+x1 avdd 0 0 in vcm ibias clk out wurch
 xdac out 0 sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 
 * the reference that feeds ibias sits on the same supply, so its current ramps with avdd

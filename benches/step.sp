@@ -15,7 +15,7 @@ rvcm1 vcmsrc1 vcm1 1k
 ibias1 avdd ibias1 10u
 ribias1 avdd ibias1 10meg
 rclk1 clkdrv clk1 200
-x1 avdd 0 in1 vcm1 ibias1 clk1 out1 wurch
+x1 avdd 0 0 in1 vcm1 ibias1 clk1 out1 wurch
 xdac1 out1 0 sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 
 * references held at the two final levels, so that static errors cancel in the difference
@@ -26,7 +26,7 @@ rvcm2 vcmsrc2 vcm2 1k
 ibias2 avdd ibias2 10u
 ribias2 avdd ibias2 10meg
 rclk2 clkdrv clk2 200
-x2 avdd 0 in2 vcm2 ibias2 clk2 out2 wurch
+x2 avdd 0 0 in2 vcm2 ibias2 clk2 out2 wurch
 xdac2 out2 0 sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 
 vin3 src3 0 0.5
@@ -36,7 +36,7 @@ rvcm3 vcmsrc3 vcm3 1k
 ibias3 avdd ibias3 10u
 ribias3 avdd ibias3 10meg
 rclk3 clkdrv clk3 200
-x3 avdd 0 in3 vcm3 ibias3 clk3 out3 wurch
+x3 avdd 0 0 in3 vcm3 ibias3 clk3 out3 wurch
 xdac3 out3 0 sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 
 .control

@@ -19,7 +19,7 @@ rvcm vcmsrc vcm 1k
 * the reference current comes from the quiet supply, so that ripple enters through avdd alone
 ibias quietavdd ibias 10u
 ribias quietavdd ibias 10meg
-x1 avdd 0 in vcm ibias clk out wurch
+x1 avdd 0 0 in vcm ibias clk out wurch
 xdac out 0 sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 
 * quiet circuit, whose traces are subtracted from the rippled one
@@ -28,7 +28,7 @@ rquietclk clkdrv quietclk 200
 rquietvcm vcmsrc quietvcm 1k
 iquietbias quietavdd quietibias 10u
 rquietbias quietavdd quietibias 10meg
-x2 quietavdd 0 quietin quietvcm quietibias quietclk quietout wurch
+x2 quietavdd 0 0 quietin quietvcm quietibias quietclk quietout wurch
 xquietdac quietout 0 sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 
 .control

@@ -19,11 +19,11 @@ rinb inbs inb 300
 rinbt inbts inbt 300
 
 * buffer bias sink and DAC load
-ibuf ibuf 0 20u
+ibuf ibuf 0 40u
 icascode icascode 0 120u
 xdac out 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
-x1 avdd 0 in inb inbt clk ibuf icascode out wurch_core
+x1 avdd 0 0 in inb inbt clk ibuf icascode out wurch_core
 
 .control
 set num_threads=1

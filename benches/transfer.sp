@@ -14,7 +14,7 @@ xdac out 0 sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 * clock starts in track, so that each run starts from the track operating point at its level
 vclk clkdrv 0 pulse({vdd} 0 25n 1n 1n 24n 50n)
 
-x1 avdd 0 in vcm ibias clk out wurch
+x1 avdd 0 0 in vcm ibias clk out wurch
 
 .control
 set num_threads=1

@@ -1,7 +1,12 @@
-.subckt wurch_clock avdd avss clk phi phib
+.subckt wurch_clock avdd avss pd clk phi phib
 
 * input stage, shared by both paths
-xinn clkb clk avss avss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ light load on the 200 ohm clock line
+* a NAND with pdb: in power-down clkb stays high, so phi stays low and phib high
+xinn clkb clk in_off avss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ light load on the 200 ohm clock line
+xinn_pd in_off pdb avss avss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=13.16 ps=26.32 $ twice xinn, keeps the track edge
+xinp_pd clkb pdb avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static, small load on clkb
+xpdb_n pdb pd avss avss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static
+xpdb_p pdb pd avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ static
 xinp clkb clk avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ hold edge, squares the 1 ns input
 
 * phi path, four inversions, skewed for the falling edge

@@ -33,6 +33,7 @@ RUN_NUMBERS = {name: str(number) for number, name in enumerate(RUNS, 1)}
 SAMPLE_RATE = 20e6
 HOLD_PHASE = 25e-9
 HALF_LSB_MV = 0.39
+WAKEUP_AXIS_MV = 2.0
 LSB_MV = 0.78
 HOLD_CAPACITOR = 1e-12
 SOURCE_RESISTANCE = 50.0
@@ -578,6 +579,7 @@ def ports():
         ["vcm", "analog input", "0.9 V", "gate of the invert stage, no DC current"],
         ["ibias", "bias input", "10 uA into the pin", "constant, from the converter's reference"],
         ["clk", "clock", "0 to avdd", "20 MHz, high is track"],
+        ["pd", "logic input", "0 to avdd", "power-down, high is down"],
         ["out", "analog output", "1.3 to 2.6 V", "hold plus one Vsg, drives the DAC (1 pF)"],
     ]
     return heading("Ports", "-") + list_table(["Port", "Type", "Range", "Notes"], rows, [10, 16, 20, 44])
@@ -680,6 +682,8 @@ def performance(runs):
         figure_line(runs, "core", "bandwidth", "f3db_mhz", "Track bandwidth of the core alone (MHz)", "{:.0f}"),
         figure_line(runs, "signoff", "step", "step_error_mv",
                     "First held sample after a full-scale step, either way (mV)", "{:.3f}"),
+        figure_line(runs, "signoff", "powerdown", "powerdown_ua", "avdd current in power-down (uA)", "{:.3f}"),
+        figure_line(runs, "signoff", "wakeup", "wakeup_us", "Wake-up time after pd falls (us)", "{:.2f}"),
         figure_line(runs, "signoff", "supply_rejection", "supply_rejection_out_db",
                     "Supply ripple at out in hold, 9.53125 MHz (dB)", "{:.1f}"),
         figure_line(runs, "signoff", "model", "feedthrough_transistor_db",
@@ -895,6 +899,45 @@ def step_curve(runs, doc):
         "Made by doc/datasheet.py from the step bench of signoff run signoff/wurch.toml."))
 
 
+def wakeup_curve(runs, doc):
+    records, missing = {}, []
+    for corner in CORNERS:
+        folder = runs.run_folder("signoff", "wakeup", Point(corner))
+        path = None if folder is None else folder / "wakeup_samples.txt"
+        if path is not None and not path.is_file():
+            runs.lack("signoff", f"wakeup: no table {path}")
+            path = None
+        if path is None:
+            missing.append(corner)
+            continue
+        records[corner] = read_columns(path, ("time_us", "error_mv"))
+    if not records:
+        return None
+    figure, axes = new_figure()
+    for corner, table in records.items():
+        axes.plot(table["time_us"], table["error_mv"], ".-", color=COLOURS[corner], label=corner)
+    for sign in (1, -1):
+        axes.axhline(sign * HALF_LSB_MV, color="grey", ls="--", lw=0.8,
+                     label="half an LSB" if sign > 0 else None)
+    axes.set_ylim(-WAKEUP_AXIS_MV, WAKEUP_AXIS_MV)
+    axes.set_xlabel("time after pd falls (us)")
+    axes.set_ylabel("error of the held sample (mV)")
+    axes.set_title("Wake-up after power-down")
+    axes.grid(True, lw=0.3)
+    axes.legend(fontsize=8)
+    save(figure, doc / "wakeup.png")
+
+    largest = max(float(np.max(np.abs(table["error_mv"]))) for table in records.values())
+    clipped = (f"The axis is cut at +-{WAKEUP_AXIS_MV:g} mV, so the first samples, which are off by as much as "
+               f"{largest:,.0f} mV, lie outside it. " if largest > WAKEUP_AXIS_MV else "")
+    absent = (f"No samples were found at {' and '.join(missing)}, so it has no curve. " if missing else "")
+    return figure_block("wakeup.png", "Wake-up after power-down", (
+        "Error of each held sample of out after pd falls, against a circuit that never slept, on a "
+        f"{SIM_TONES['sim'] / 1e6:g} MHz input, extracted core, one line a corner, with half an LSB "
+        f"(+-{HALF_LSB_MV} mV) dashed. " + clipped + absent +
+        "Made by doc/datasheet.py from the wakeup bench of signoff run signoff/wurch.toml."))
+
+
 def droop_points(runs, corner):
     """(temperature, droop) of the droop runs of make characterise at one corner."""
     found = []
@@ -936,6 +979,7 @@ CURVES = {
     "Feedthrough against frequency": ("feedthrough_frequency.png", feedthrough_curve),
     "Held-sample spectrum": ("spectrum_ss_3v0_m40.png", spectrum_curve),
     "Settling after a step": ("step_settling.png", step_curve),
+    "Wake-up after power-down": ("wakeup.png", wakeup_curve),
     "Droop against temperature": ("droop_temperature.png", droop_curve),
 }
 
@@ -1036,6 +1080,8 @@ def converter_use(runs):
             f"stays within {HALF_LSB_MV} mV of the settled value. Samples taken before then must be discarded.",
         ) + table
 
+    lines += power_down(runs)
+
     noise = [
         figure_line(runs, "characterise", "noise", "noise_hold_pf", "Hold capacitance seen from in (pF)", "{:.3f}"),
         figure_line(runs, "characterise", "noise", "noise_ktc_uv", "kT/C on that capacitance (uV rms)", "{:.1f}"),
@@ -1070,6 +1116,52 @@ def converter_use(runs):
     extent = f"The drawn core covers {area:,.0f} um2." if area is not None else None
     lines += (heading("Supply current and area", "~") + paragraph(supply, extent)) if supply or extent else []
     return lines if len(lines) > 3 else []
+
+
+def power_down(runs):
+    rows = [
+        figure_line(runs, "signoff", "powerdown", "powerdown_ua", "avdd current, pd high (uA)", "{:.3f}"),
+        figure_line(runs, "signoff", "powerdown", "powerdown_ibias_shift_mv",
+                    "Shift of ibias from its level awake (mV)", "{:+.3f}"),
+        figure_line(runs, "signoff", "powerdown", "powerdown_out_mv", "Largest out, pd high (mV)", "{:.3f}"),
+        figure_line(runs, "signoff", "powerdown", "powerdown_phi_v", "Largest phi, pd high (V)", "{:.3f}"),
+        figure_line(runs, "signoff", "wakeup", "wakeup_us",
+                    f"Time after pd falls until held samples stay within {HALF_LSB_MV} mV (us)", "{:.2f}"),
+        figure_line(runs, "signoff", "wakeup", "wakeup_samples", "Held samples until then", "{:.0f}"),
+        figure_line(runs, "signoff", "wakeup", "wakeup_last_error_mv", "Error of the last held sample (mV)",
+                    "{:+.4f}"),
+    ]
+    table = figure_table(rows, limits=True)
+    if not table:
+        return []
+
+    absent = []
+    for bench, line in (("powerdown", rows[0]), ("wakeup", rows[4])):
+        missing = [corner for corner in CORNERS if line.values.get(corner) is None]
+        if missing:
+            absent.append(f"No {bench} run was found at {' and '.join(missing)}.")
+    wake = {corner: value for corner, value in rows[4].values.items() if value is not None}
+    waiting = None
+    if wake:
+        corner = max(wake, key=wake.get)
+        waiting = (f"The longest wake-up, {wake[corner]:.2f} us at {corner}, is the least time that the converter "
+                   "must wait after pd falls before it trusts a sample.")
+    curve = "The curve is under `Wake-up after power-down`_." if "Wake-up after power-down" in runs.drawn else None
+    return heading("Power-down", "~") + paragraph(
+        "With pd high every bias leg is off, and the table gives the current that avdd still draws. ibias",
+        "still takes its 10 uA into the reference diode at its normal level, so the converter's reference",
+        "stays in regulation. out is clamped to avss, and clk is ignored, so phi stays low and no sample is",
+        "taken.",
+    ) + paragraph(
+        "The powerdown bench runs the whole circuit awake for 4 clocks, then raises pd with clk running and",
+        f"the {SIM_TONES['sim'] / 1e6:g} MHz input on. ibias is fed from a supply of its own, so its 10 uA is not",
+        "counted in the avdd current, which is averaged over the whole clocks from 0.5 us after pd rises.",
+        "The ibias shift is its voltage in power-down less that in the 100 ns before pd rises, and out and phi",
+        "are their largest values over the same clocks. The wakeup bench runs two circuits from one",
+        f"{SIM_TONES['sim'] / 1e6:g} MHz source, one starting in power-down and one that never slept, and",
+        "compares their held samples after pd falls. The wake-up time is that of the first held sample from",
+        f"which every later one stays within half an LSB ({HALF_LSB_MV} mV) of the circuit that never slept.",
+    ) + table + paragraph(waiting, *absent, curve)
 
 
 def supply_rejection(runs):

@@ -107,6 +107,86 @@ a 228-clock sim run at tt on the extracted core, every window of 128 samples fro
 clock 100 reads SFDR within 0.25 dB of the others (75.13 to 75.35 dBc at 3.3 V, 67.08 to
 67.13 dBc at 3.0 V), and the 20-clock window reads 75.217 dBc against 75.215 dBc from clock 100.
 
+Power-down
+----------
+
+With pd high every mirror gate sits on its off rail: the mirror line of ``wurch_bias`` leaves the
+reference diode through a switch and is pulled to avss, and the PMOS gate lines (the invert
+tails and cascodes, the conditioning stages, ``ibuf`` and ``icascode``) are pulled to avdd. The
+reference diode keeps the 10 uA of ibias, so the pin stays at its level (the powerdown bench
+reads it within 0.02 mV of its level awake). The clock input stage is a NAND with pdb, so phi
+stays low whatever clk does, and out is clamped to avss.
+
+The bias first kept the 300 kohm and 1 pF filter on the buffer's sinks. On the schematic at tt
+the noise bench gave 46.2 uV of bias noise with it and 40.0 uV without it (``noise_bias_uv``), the
+filter's own kT/C being larger than what it removed, so it was taken out, and with it a node that
+power-down would have had to restore.
+
+Filter bypass after wake-up
+---------------------------
+
+The source device's gate sits behind 150 kohm and 8.6 pF (1.3 us). Starting from avdd it would
+need about ten time constants to come within 0.1 mV, so a PMOS switch shorts the resistor in
+power-down and for a fixed time after pd falls. Four cuts failed before the present one, each on
+the schematic with the internal nodes of the wakeup deck saved:
+
+- The switch with its well on avdd was too weak once the gate neared its level, because of the
+  body effect, and the gate was still 22 mV off 0.5 us after pd fell at tt. Its well is now on
+  ``ibuf``, its source.
+- Lifting the switch gate to avdd after it turned off coupled about 2 V through its overlap onto
+  the 8.6 pF, 0.3 to 0.4 mV at the gate. A dummy of three eighths of the switch's width, switched
+  the other way once the switch is off, takes back most of it.
+- Lifting the switch gate from ``icascode`` kept the swing small but drew the lift current from
+  the cascode leg, and at ff the gate kept 0.8 mV of that dip when the switch opened. The lift
+  now comes from avdd through a small copy of the cascode leg's current.
+- Feeding the filter from ``icascode``, with the 40 uA leg removed, woke in 0.45 us at tt, but the
+  cascode's overlap then kicked the filtered node: the step bench read 0.086 to 0.127 mV against
+  0.039 to 0.044 mV with a leg of its own. The source's filter keeps its own leg, now 40 uA so
+  that it slews 8.6 pF in about 0.3 us.
+- With a 0.3 pF timer the switch opened at ss while the gate was still 2 mV off, and the wake-up
+  took 2.2 us. The timer capacitor is 0.8 pF, and the switch opens near 1.0 us at every corner.
+
+Wake-up budget
+--------------
+
+A held sample is good to half an LSB (0.39 mV) once the buffer's current is right to about
+0.3 %, which is about 0.4 mV on the source device's gate. The table gives each node that must
+recover after pd falls, on the schematic with the internal nodes of the wakeup deck saved.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Start
+     - Recovery
+     - Left at the sample that meets half an LSB
+   * - mirror line and the 10 uA sinks
+     - avss
+     - charged by the pin's 10 uA, within 1 mV by 0.2 us
+     - below 0.01 mV
+   * - ``icascode`` (120 uA leg, cascode gate)
+     - avdd
+     - 1 ns once the sink is up, within 0.1 mV by 0.3 us
+     - below 0.01 mV
+   * - copy chain bias lines (1 pF on 10 uA diodes)
+     - their rails
+     - slew about 0.1 us, then 15 ns
+     - below 0.01 mV at inb
+   * - ``ibuf`` and the source's gate, bypass closed
+     - avdd
+     - slew about 0.3 us at 40 uA, then about 60 ns
+     - 0.01 mV at the gate at tt, 0.4 mV at ss, below 0.01 mV at ff, when the bypass opens
+   * - source's gate, bypass open
+     - the above, plus the bypass's charge injection
+     - 1.3 us
+     - 0.3 to 0.5 mV at the gate, 0.15 to 0.25 mV at out, decaying
+
+The switch opens when the timer trips, 0.95 to 1.0 us after pd falls. The wake-up time is set by
+the recovery of ``ibuf`` with the bypass closed, and the bypass's injection then leaves the
+held samples 0.12 to 0.25 mV off, inside the 0.39 mV. On the schematic the wakeup bench read
+0.55, 0.70 and 0.50 us at tt, ss and ff. The figures on the extracted core are in the
+datasheet.
+
 Held-sample SFDR and the solver tolerance
 -----------------------------------------
 
@@ -152,6 +232,8 @@ The buffer's current source was drawn with 30 um fingers to keep the extracted d
 down, while its reference has 5 um fingers. The two fall in different model bins, and the
 copy ratio moved from 15.0 to 15.4 over the corners to 13.8 to 15.3. The buffer current
 moves with it by up to 8 % at the worst corner, which the bandwidth and droop rows absorb.
+With power-down the reference leg carries 40 uA in 10 um fingers, and the source is 7.5 times
+its width.
 
 Run time of the extracted circuit
 ---------------------------------

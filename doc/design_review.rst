@@ -211,8 +211,8 @@ Review of the second-version plan
 
 The plan for the second version (buffer without memory, power-down, every block drawn and the
 four-input multiplexer) was reviewed by reading and hand calculation before the buffer was
-changed. The rows below are the findings that the buffer and the run-time work answer. The
-findings on power-down and on the drawn chain come with those parts.
+changed. The rows below are the findings that the buffer, the run-time work and power-down
+answer. The findings on the drawn chain come with that part.
 
 .. list-table::
    :header-rows: 1
@@ -223,6 +223,16 @@ findings on power-down and on the drawn chain come with those parts.
      - Severity
      - Fix
      - Covered by
+   * - B1
+     - Power-down pulls every mirror gate to its rail, so the buffer's 300 kohm and 1 pF filter
+       would start from 0 V and need about eight time constants, 2.4 us at tt, before a held
+       sample is good to half an LSB, and the source's own filter would add more.
+     - high
+     - The filter on the buffer's sinks is gone (it added more kT/C than it removed). The
+       source's filter has a switch across its resistor that is closed in power-down and opens
+       about 1 us after pd falls, from a timer fed by a copy of the cascode leg's current. The
+       design notes give the wake-up budget, the switch's charge injection included.
+     - The wakeup row at every corner.
    * - B3
      - At the hold edge at ff the pedestal puts about 20 fC through the cascode's overlap. A
        cascode gate leg of 3 ns moves by about 13 mV, the source device is near triode at the
@@ -230,11 +240,21 @@ findings on power-down and on the drawn chain come with those parts.
        5 to 24 ns droop fit would read -10 to -27 uV/ns against the limit of 10.
      - high
      - The cascode gate comes from a leg of its own that settles in about 1 ns (120 uA into a
-       stacked diode pair). Both devices' operating region at out = 2.56 V (ss, 3.0 V, in at
-       1.3 V) is stated beside them. The droop bench ran at ff on the schematic before the
-       drawing (3.68 uV/ns).
+       stacked diode pair). Both devices' operating region with in at 1.3 V (ss, 3.0 V, -40 C)
+       is stated beside them. The droop bench ran at ff on the schematic before each drawing
+       (3.68 uV/ns, and 3.81 uV/ns with the 40 uA leg of the power-down change).
      - The droop row at every corner, 6.45 uV/ns at ff on the extracted core in a single run of
        the droop bench, and the step_error row.
+   * - B4
+     - The bias diode's gate and drain are the ibias pin. Pulling it to avss sinks the
+       reference's 10 uA into avss, a series switch leaves the constant 10 uA to drive the pin
+       far above the supply, and an out left high would turn the 320 um follower on.
+     - medium
+     - The reference diode stays on the pin and keeps its 10 uA, and the mirror line leaves it
+       through a switch and is pulled to avss. out is clamped to avss. The powerdown row counts
+       avdd alone, with ibias fed from a supply of its own.
+     - The powerdown row at every corner, and ``powerdown_ibias_shift_mv`` and
+       ``powerdown_out_mv`` beside it.
    * - B5
      - Extracting the chain and adding the multiplexer grows the circuit to about 400 MOS, and
        the present benches scaled to it take about 530 CPU minutes, 66 to 110 minutes of wall
@@ -251,7 +271,7 @@ Review of the first version as built
 
 The first version was reviewed from its cells, configurations, pending list, faults, layout,
 README, datasheet and design notes, with one clean-clone CI run and runs outside the project on
-the extracted core. Power-down (M3) comes with the pd port.
+the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -278,6 +298,13 @@ the extracted core. Power-down (M3) comes with the pd port.
      - medium
      - Shorter settling in the sim benches and the CPU time of each bench in the README.
      - The README's CPU table and CI time.
+   * - M3
+     - There was no power-down. WURCH drew 1.3 mA whenever avdd was up, and held samples took
+       10 to 15 us after power-up to come within half an LSB.
+     - medium
+     - The pd port, with the rows powerdown (1 uA or less) and wakeup (2 us or less).
+     - The powerdown and wakeup rows at every corner, and the fault ``leg_on_in_power_down``,
+       which leaves the cascode leg on with pd high.
    * - M4
      - 10 mV of supply ripple during hold moved out by 0.28 to 0.34 mV (-29.4 to -31.2 dB), near
        half an LSB, and nothing printed it.

@@ -76,10 +76,22 @@ proc mos {name type w nf x y {shield 0} {l 0.5}} {
     }
 
     # source and drain straps
-    set source_y [expr {$d1 - 0.4}]
-    set drain_y [expr {$d0 + 0.4}]
-    rect m2 $left [expr {$source_y - 0.21}] $right [expr {$source_y + 0.21}]
-    rect m2 $left [expr {$drain_y - 0.21}] $right [expr {$drain_y + 0.21}]
+    # Below 2 um the two straps would touch, so a single finger gets an m2 pad on each strip at
+    # mid-width instead, and left and right are then the source and drain pads.
+    if {$w < 2} {
+        set source_y [expr {($d0 + $d1) / 2.0}]
+        set drain_y $source_y
+        set left [expr {$x + 0.67}]
+        set right [expr {$left + $pitch}]
+        foreach sx [list $left $right] {
+            rect m2 [expr {$sx - 0.2}] [expr {$source_y - 0.25}] [expr {$sx + 0.2}] [expr {$source_y + 0.25}]
+        }
+    } else {
+        set source_y [expr {$d1 - 0.4}]
+        set drain_y [expr {$d0 + 0.4}]
+        rect m2 $left [expr {$source_y - 0.21}] $right [expr {$source_y + 0.21}]
+        rect m2 $left [expr {$drain_y - 0.21}] $right [expr {$drain_y + 0.21}]
+    }
     for {set j 0} {$j <= $nf} {incr j} {
         set sx [expr {$x + 0.67 + $j * $pitch}]
         set sy [expr {$j % 2 == 0 ? $source_y : $drain_y}]
@@ -278,10 +290,12 @@ proc clock_x {device dx} {
 }
 
 # nmos row under avss, pmos row over avdd, three m2 tracks in the channel between
+# The power-down column stands west of x, where the input stage starts.
 proc draw_clock {x y} {
     set yp [expr {$y + 0.6}]
     set yn [expr {$yp + 10.42}]
     set top [expr {$yn + 7.3}]
+    set left [expr {$x - 7.06}]
     set right [expr {$x + 41.54}]
 
     # devices
@@ -300,20 +314,35 @@ proc draw_clock {x y} {
     set b1p [mos xb1p p 2 1 [expr {$x + 33.5}] [expr {$yp + 5.0}]]
     set b2p [mos xb2p p 4 4 [expr {$x + 36.19}] [expr {$yp + 3.0}]]
 
+    # power-down column: pdb inverter, the NAND's series nmos and its pull-up
+    set pdb_n [mos xpdb_n n 1 1 [expr {$x - 5.86}] $yn]
+    set inn_pd [mos xinn_pd n 6 2 [expr {$x - 2.98}] $yn]
+    set pdb_p [mos xpdb_p p 2 1 [expr {$x - 5.06}] [expr {$yp + 5.0}]]
+    set inp_pd [mos xinp_pd p 1 1 [expr {$x - 2.19}] [expr {$yp + 2.9}]]
+
     # supply rails
     set vdd_top [expr {$yp + 0.9}]
     set vss_bottom [expr {$yn + 5.3}]
     set vdd_mid [expr {($y + $vdd_top) / 2.0}]
     set vss_mid [expr {($vss_bottom + $top) / 2.0}]
-    rect m3 $x $y $right $vdd_top
-    rect m3 $x $vss_bottom $right $top
+    rect m3 $left $y $right $vdd_top
+    rect m3 $left $vss_bottom $right $top
 
     # nmos sources and bodies
-    foreach device [list $inn $a2n $b1n $b2n] {
+    foreach device [list $pdb_n $a2n $b1n $b2n] {
         set sy [dict get $device source_y]
         clock_wire [clock_body $device left] $sy $vss_mid $sy
     }
-    clock_wire [clock_x $inn 2.25] [dict get $inn source_y] $vss_mid [dict get $inn source_y]
+    set sy [dict get $inn_pd source_y]
+    cut via2 [clock_body $inn_pd left] $sy
+    foreach dx {0.75 1.75} {cut via2 [clock_x $inn_pd $dx] $sy}
+
+    # xinn's body on a tie of its own, clear of in_off on its source strap
+    set tie_y [expr {$yn + 4.28}]
+    set tie_x [tie $inn left $tie_y]
+    rect m1 [expr {$tie_x - 0.13}] [expr {$tie_y - 0.3}] [expr {$tie_x + 0.13}] [expr {$tie_y + 0.3}]
+    cut via1 $tie_x $tie_y v
+    clock_wire $tie_x $tie_y $vss_mid $tie_y
     foreach device [list $a1n $a3n] {
         set sy [dict get $device source_y]
         cut via2 [clock_body $device left] $sy
@@ -323,7 +352,7 @@ proc draw_clock {x y} {
     }
 
     # pmos sources and bodies
-    foreach device [list $inp $a1p $a2p $a3p $b1p] {
+    foreach device [list $pdb_p $inp_pd $inp $a1p $a2p $a3p $b1p] {
         set sy [dict get $device source_y]
         clock_wire [clock_body $device left] $sy $vdd_mid $sy
     }
@@ -364,6 +393,39 @@ proc draw_clock {x y} {
     set xb [clock_x $b1n 1.07]
     clock_wire $xb $t2 [clock_bar $b1n $xb] $t2 [clock_bar $b1n $xb]
     clock_track $t2 $xo $xb
+
+    # xinp_pd onto clkb at the input pmos drain strap
+    set sy [dict get $inp drain_y]
+    rect m2 [dict get $inp_pd right] [expr {$sy - 0.21}] [dict get $inp left] [expr {$sy + 0.21}]
+
+    # in_off from the xinn source strap round the ring to the xinn_pd drain strap
+    set jog [expr {$x + 0.22}]
+    set sy [dict get $inn source_y]
+    clock_reach $inn_pd drain [expr {$jog + 0.2}]
+    rect m2 [expr {$jog - 0.2}] [expr {[dict get $inn_pd drain_y] - 0.21}] [expr {$jog + 0.2}] [expr {$sy + 0.21}]
+    rect m2 [expr {$jog - 0.2}] [expr {$sy - 0.21}] [dict get $inn left] [expr {$sy + 0.21}]
+
+    # pdb down an m2 line between the columns, to the xinn_pd bar and the xinp_pd gate line
+    set xp [expr {$x - 2.91}]
+    set yd [dict get $pdb_n drain_y]
+    rect m2 [expr {[dict get $pdb_n right] - 0.2}] [expr {$yd - 0.21}] [expr {$xp + 0.2}] [expr {$yd + 0.21}]
+    clock_reach $pdb_p drain [expr {$xp + 0.2}]
+    set xb [clock_x $inn_pd 1.2]
+    set yb [clock_bar $inn_pd $xb]
+    rect m2 [expr {$xp - 0.2}] [expr {$yb - 0.21}] [expr {$xb + 0.25}] [expr {$yb + 0.21}]
+    set yg [dict get $inp_pd gate_y]
+    rect m2 [expr {$xp - 0.2}] [expr {$yg - 0.21}] [dict get $inp_pd gate_x0] [expr {$yg + 0.21}]
+    rect m2 [expr {$xp - 0.2}] [expr {$yg - 0.21}] [expr {$xp + 0.2}] [expr {$yd + 0.21}]
+
+    # pd from above the avss strap on m2 to both inverter gate lines
+    set pd_x [expr {$x - 6.56}]
+    set pd_y [expr {$top + 1.08}]
+    clock_wire $pd_x $pd_y $pd_y $pd_y
+    rect m2 [expr {$pd_x - 0.2}] [expr {[dict get $pdb_p gate_y] - 0.21}] [expr {$pd_x + 0.2}] $pd_y
+    foreach device [list $pdb_n $pdb_p] {
+        set yg [dict get $device gate_y]
+        rect m2 [expr {$pd_x - 0.2}] [expr {$yg - 0.21}] [dict get $device gate_x0] [expr {$yg + 0.21}]
+    }
 
     # a1
     set xo [clock_x $a1n 2.92]
@@ -420,8 +482,9 @@ proc draw_clock {x y} {
         clk [list m3 $x [expr {$t2 - 0.2}] [expr {$x + 0.6}] [expr {$t2 + 0.2}]] \
         phi [list m3 $phi_x0 [expr {$t3 - 0.48}] $right [expr {$t3 + 0.48}]] \
         phib [list m3 [expr {$right - 0.6}] [expr {$t1 - 0.2}] $right [expr {$t1 + 0.2}]] \
-        avdd [list m3 $x $y $right $vdd_top] \
-        avss [list m3 $x $vss_bottom $right $top]]
+        pd [list $pd_x $pd_y] \
+        avdd [list m3 $left $y $right $vdd_top] \
+        avss [list m3 $left $vss_bottom $right $top]]
 }
 
 proc draw_buffer {x y} {
@@ -520,12 +583,12 @@ proc draw_buffer {x y} {
     set bias_y [expr {$y + 6.0}]
     set cascode [mos xsrcc p 30 20 [expr {[dict get $follower ring_x1] + 3.18}] $bias_y 0 0.5]
     set source [mos xsrc p 30 5 [dict get $cascode ring_x1] $bias_y 0 1]
-    # the reference column gets rings of its own 0.8 um away, because a ring side shared
-    # by devices of different heights puts their tap contacts too close together
+    # the reference pair stands side by side with rings of its own 0.8 um apart, because a ring
+    # side shared by devices of different heights puts their tap contacts too close together
     set column_x [expr {[dict get $source ring_x1] + 0.8}]
-    set reference [mos xref p 5 2 $column_x [expr {$bias_y + 25.0}] 0 1]
-    set diode [mos xrefc p 20 2 $column_x [expr {$bias_y + 25.0 - 22.82}] 0 0.5]
-    rect li [expr {$column_x - 0.085}] [dict get $diode ring_y1] [expr {$column_x + 0.085}] [dict get $reference ring_y0]
+    set diode [mos xrefc p 20 4 $column_x [expr {$bias_y + 2.18}] 0 0.5]
+    set reference_x [expr {[dict get $diode ring_x1] + 0.8}]
+    set reference [mos xref p 10 2 $reference_x [expr {$bias_y + 20.0}] 0 1]
 
     # mid strap runs across the shared ring, the two gate lines stay apart
     set mid_y [dict get $source drain_y]
@@ -537,8 +600,8 @@ proc draw_buffer {x y} {
     rect m2 [expr {[dict get $source right] - 0.1}] [expr {$avdd_y - 0.21}] [expr {[dict get $reference left] + 0.1}] [expr {$avdd_y + 0.21}]
     set tie_x [tie $source right $avdd_y]
     tie $reference left $avdd_y
-    rect m1 [expr {$tie_x - 0.16}] [expr {$avdd_y - 0.3}] [expr {$column_x + 0.16}] [expr {$avdd_y + 0.3}]
-    cut via1 [expr {($tie_x + $column_x) / 2.0}] $avdd_y v
+    rect m1 [expr {$tie_x - 0.16}] [expr {$avdd_y - 0.3}] [expr {$reference_x + 0.16}] [expr {$avdd_y + 0.3}]
+    cut via1 [expr {($tie_x + $reference_x) / 2.0}] $avdd_y v
     set lane_x [expr {([lindex $columns 3] + [lindex $columns 4] + 21.4) / 2.0}]
     cut via2 [expr {$lane_x - 0.4}] $avdd_y
     cut via2 [expr {$lane_x + 0.4}] $avdd_y
@@ -552,28 +615,33 @@ proc draw_buffer {x y} {
     cut via2 $edge_x $out_y
     rect m3 $edge_x0 [expr {$out_y - 0.4}] $right [expr {$out_y + 0.4}]
 
-    # reference gates and diode connection, all ibuf
+    # diode connection, and the reference gate down to the ibuf strap and up to the wake timer
+    # on m1, which crosses under the m2 lines of the gate, the cascode gate and out
     set stub_x [expr {$column_x + 1.47}]
-    set diode_top [dict get $diode gate_y]
-    set reference_bar [expr {[dict get $reference ring_y0] + 0.69}]
-    rect m2 [expr {$stub_x - 0.2}] [expr {$diode_top - 0.2}] [expr {$stub_x + 0.2}] [expr {$reference_bar + 0.16}]
-    rect m1 [expr {$stub_x - 0.16}] [expr {$reference_bar - 0.13}] [expr {$stub_x + 0.16}] [expr {$reference_bar + 0.13}]
-    cut via1 $stub_x $reference_bar
     set ibuf_y [dict get $diode drain_y]
     set diode_bar [expr {[dict get $diode ring_y0] + 0.69}]
     rect m2 [expr {$stub_x - 0.2}] [expr {$diode_bar - 0.16}] [expr {$stub_x + 0.2}] $ibuf_y
     rect m1 [expr {$stub_x - 0.16}] [expr {$diode_bar - 0.13}] [expr {$stub_x + 0.16}] [expr {$diode_bar + 0.13}]
     cut via1 $stub_x $diode_bar
+    set ibuf_x [expr {$reference_x + 1.96}]
+    set reference_bar [expr {[dict get $reference ring_y0] + 0.69}]
+    rect m2 [expr {$ibuf_x - 0.2}] $ibuf_y [expr {$ibuf_x + 0.2}] [expr {$reference_bar + 0.16}]
+    rect m1 [expr {$ibuf_x - 0.16}] [expr {$reference_bar - 0.13}] [expr {$ibuf_x + 0.16}] [expr {$reference_bar + 0.13}]
+    cut via1 $ibuf_x $reference_bar
+    set wake_y [expr {$top + 0.6}]
+    rect m1 [expr {$ibuf_x - 0.15}] [dict get $reference gate_y] [expr {$ibuf_x + 0.15}] [expr {$wake_y + 0.16}]
+    rect m2 [expr {$ibuf_x - 0.2}] [expr {$wake_y - 0.21}] [expr {$ibuf_x + 0.2}] [expr {$wake_y + 0.21}]
+    cut via1 $ibuf_x $wake_y
 
-    # ref between the two reference devices, around the ring
-    set ref_x [expr {[dict get $reference ring_x1] + 0.35}]
-    set ref_low [dict get $diode source_y]
-    set ref_high [dict get $reference drain_y]
-    rect m2 [expr {[dict get $diode right] - 0.1}] [expr {$ref_low - 0.21}] [expr {$ref_x + 0.2}] [expr {$ref_low + 0.21}]
-    rect m2 [expr {[dict get $reference right] - 0.1}] [expr {$ref_high - 0.21}] [expr {$ref_x + 0.2}] [expr {$ref_high + 0.21}]
+    # ref from the diode's source strap across the gap to the reference's drain strap
+    set ref_x [expr {$reference_x - 0.4}]
+    set ref_low [dict get $reference drain_y]
+    set ref_high [dict get $diode source_y]
+    rect m2 [expr {[dict get $diode right] - 0.1}] [expr {$ref_high - 0.21}] [expr {$ref_x + 0.2}] [expr {$ref_high + 0.21}]
+    rect m2 [expr {$ref_x - 0.2}] [expr {$ref_low - 0.21}] [expr {[dict get $reference left] + 0.1}] [expr {$ref_low + 0.21}]
     rect m2 [expr {$ref_x - 0.2}] [expr {$ref_low - 0.21}] [expr {$ref_x + 0.2}] [expr {$ref_high + 0.21}]
 
-    # mirror gate filter resistor, guard ring on avss
+    # source gate filter resistor, guard ring on avss
     set resistor_x [expr {[dict get $reference ring_x1] + 1.75}]
     set resistor_y [expr {$ibuf_y - 1.89}]
     # segments are 30.73 um long because extraction takes about 0.91 um off at each of the
@@ -612,7 +680,7 @@ proc draw_buffer {x y} {
     stack $edge_x $route_y m2 m4
     rect m4 $edge_x0 $bus_y0 $inner [expr {$route_y + 0.4}]
 
-    # cascode gate leg, diode below its reference as in the ibuf column
+    # cascode gate leg, diode below its reference
     set leg_diode [mos xcascode_diode p 20 12 $leg_x [expr {$y + 4.0}] 0 0.5]
     set leg_reference [mos xcascode_ref p 10 6 $leg_x [expr {[dict get $leg_diode ring_y1] + 0.8}] 0 1]
     rect li [expr {$leg_x - 0.085}] [dict get $leg_diode ring_y1] [expr {$leg_x + 0.085}] [dict get $leg_reference ring_y0]
@@ -668,20 +736,181 @@ proc draw_buffer {x y} {
         hold [list m3 [expr {$hold_x - 0.3}] [expr {$top - 0.7}] [expr {$hold_x + 0.3}] $top] \
         out [list m3 $edge_x0 [expr {$out_y - 0.4}] $right [expr {$out_y + 0.4}]] \
         ibuf [list m3 $edge_x0 [expr {$ibuf_y - 0.4}] $right [expr {$ibuf_y + 0.4}]] \
+        riser [list $down_x $track_y] \
         icascode [list m3 $pin_x0 [expr {$icascode_y - 0.4}] $right [expr {$icascode_y + 0.4}]] \
         outline [list $x $y $right $top]]
 }
 
+# gate line of a pmos carried west to x, or the bottom bar of an nmos lifted to m2 and carried west
+proc gate_west {device x} {
+    set yg [dict get $device gate_y]
+    rect m2 [expr {$x - 0.25}] [expr {$yg - 0.21}] [dict get $device gate_x0] [expr {$yg + 0.21}]
+    return $yg
+}
+
+proc bar_west {device x} {
+    set xb [expr {([dict get $device gate_x0] + [dict get $device gate_x1]) / 2.0}]
+    set yb [clock_bar $device $xb]
+    rect m2 [expr {$x - 0.25}] [expr {$yb - 0.21}] [expr {$xb + 0.25}] [expr {$yb + 0.21}]
+    return $yb
+}
+
+# an inverter column: one gate riser on the west, one drain riser on the east
+proc column {p n gate_track drain_track} {
+    set gx [expr {[dict get $p ring_x0] - 0.2}]
+    set yg [gate_west $p $gx]
+    set yb [bar_west $n $gx]
+    clock_wire $gx $yg $yb $yg $yb $gate_track
+    set dx [dict get $n right]
+    set yp [dict get $p drain_y]
+    set yn [dict get $n drain_y]
+    clock_wire $dx $yp $yn $yp $yn $drain_track
+}
+
+# Power-down and wake timer of the buffer, on the filter sheet's top edge above the right-hand
+# tiles. x is 24.41 um west of the icascode riser, y the sheet's top. pmos row on the sheet's
+# avdd, nmos row under an avss strap of its own, five m2 tracks between, timer capacitors west.
+# ibuf comes up from the reference gate to an m2 line under the pmos row at y + 0.6.
+proc draw_wake {x y} {
+    set pt [expr {$y + 7.6}]
+    set yn [expr {$pt + 2.05}]
+    lassign [lmap dy {-0.1 0.46 1.02 1.58 2.14} {expr {$pt + $dy}}] t1 t2 t3 t4 t5
+
+    # filter switch and its dummy share an n-well on ibuf, 2 um clear of the avdd well
+    set dummy [mos xfilter_dummy p 3 1 [expr {$x + 0.77}] [expr {$pt - 5.02}]]
+    set switch [mos xfilter_short p 4 2 [expr {$x + 3.46}] [expr {$pt - 6.02}]]
+
+    # pmos row, tops in line, one avdd well across the icascode riser
+    set lift [mos xshort_lift p 0.84 1 [expr {$x + 9.33}] [expr {$pt - 2.86}] 0 2]
+    set short_p [mos xshort_gate p 0.84 1 [expr {$x + 13.52}] [expr {$pt - 2.86}]]
+    set short_bp [mos xshort_bp p 1 1 [expr {$x + 16.21}] [expr {$pt - 3.02}]]
+    set release_p [mos xrelease_p p 1 1 [expr {$x + 18.9}] [expr {$pt - 3.02}]]
+    set ibuf_off [mos xibuf_off p 1 1 [expr {$x + 21.59}] [expr {$pt - 3.02}]]
+    set icascode_off [mos xicascode_off p 1 1 [expr {$x + 24.6}] [expr {$pt - 3.02}]]
+    set ramp [mos xwake_ramp p 0.84 1 [expr {$x + 27.29}] [expr {$pt - 2.86}] 0 2]
+    set pdb_p [mos xbuffer_pdb_p p 2 1 [expr {$x + 31.48}] [expr {$pt - 4.02}]]
+
+    # nmos row, bottoms in line
+    set short_n [mos xshort_hold n 1 1 [expr {$x + 13.52}] $yn]
+    set short_bn [mos xshort_bn n 1 1 [expr {$x + 16.21}] $yn]
+    set release_n [mos xrelease_n n 1 1 [expr {$x + 18.9}] $yn]
+    set reset [mos xwake_reset n 1 1 [expr {$x + 28.79}] $yn]
+    set pdb_n [mos xbuffer_pdb_n n 1 1 [expr {$x + 31.48}] $yn]
+    set clamp [mos xout_off n 2 1 [expr {$x + 34.17}] $yn]
+
+    # timer capacitors, flipped so that their bottom plate strips face west
+    foreach {name size dy} {xwake_c 20 11.1 xshort_c 5 4.2} {
+        box values [expr {$x - 18.4}]um [expr {$y + $dy}]um [expr {$x - 18.4}]um [expr {$y + $dy}]um
+        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $size l $size
+        sideways
+    }
+    rect m4 [expr {$x - 18.38}] [expr {$y + 4.26}] [expr {$x - 17.9}] [expr {$y + 11.16}]
+
+    # avdd: the sheet carried up under the pmos row
+    rect m3 [expr {$x + 8.8}] $y [expr {$x + 34.1}] [expr {$y + 2.0}]
+    foreach device [list $lift $short_bp $release_p $ramp $pdb_p] {
+        set sy [dict get $device source_y]
+        clock_wire [clock_body $device left] $sy [expr {$y + 1.0}] $sy
+    }
+    foreach device [list $ibuf_off $icascode_off] {
+        set sy [dict get $device source_y]
+        clock_wire [dict get $device right] $sy [expr {$y + 1.0}] $sy
+    }
+
+    # avss strap over the nmos row, fed through the wake capacitor's bottom plate
+    set strap_y [expr {$yn + 3.75}]
+    rect m3 [expr {$x + 3.46}] $strap_y [expr {$x + 37.0}] [expr {$strap_y + 1.5}]
+    foreach device [list $short_n $short_bn $release_n $reset $pdb_n $clamp] {
+        set sy [dict get $device source_y]
+        clock_wire [clock_body $device left] $sy [expr {$strap_y + 0.75}] $sy
+    }
+
+    # gate: both dummy straps and the switch's outer strips, down on m4 to the tile's top plate
+    set sy [dict get $dummy source_y]
+    set dy [dict get $dummy drain_y]
+    rect m2 [dict get $dummy left] [expr {$dy - 0.21}] [dict get $dummy right] [expr {$sy + 0.21}]
+    rect m2 [expr {[dict get $dummy right] - 0.1}] [expr {$sy - 0.21}] [expr {[dict get $switch left] + 0.1}] [expr {$sy + 0.21}]
+    set gx [expr {$x + 1.84}]
+    stack $gx $dy m2 m4
+    rect m4 [expr {$gx - 0.3}] [expr {$y - 0.7}] [expr {$gx + 0.3}] [expr {$dy + 0.25}]
+
+    # ibuf: switch drain strip and well, xibuf_off's drain
+    set ibuf_y [expr {$y + 0.6}]
+    set dy [dict get $switch drain_y]
+    set tx [tie $switch right $dy]
+    rect m1 [expr {$tx - 0.13}] [expr {$dy - 0.3}] [expr {$tx + 0.13}] [expr {$dy + 0.3}]
+    cut via1 $tx $dy v
+    rect m2 [expr {[dict get $switch right] - 0.1}] [expr {$dy - 0.21}] [expr {$x + 7.2}] [expr {$dy + 0.21}]
+    rect m2 [expr {$x + 6.8}] [expr {$ibuf_y - 0.21}] [expr {$x + 7.2}] [expr {$dy + 0.21}]
+    set dx [dict get $ibuf_off left]
+    rect m2 [expr {$x + 6.8}] [expr {$ibuf_y - 0.21}] [expr {$dx + 0.2}] [expr {$ibuf_y + 0.21}]
+    rect m2 [expr {$dx - 0.2}] [expr {$ibuf_y - 0.21}] [expr {$dx + 0.2}] [dict get $ibuf_off drain_y]
+
+    # icascode: riser from the cascode gate line, lift and ramp gates, xicascode_off's drain
+    set riser_x [expr {$x + 24.41}]
+    foreach device [list $lift $ramp] {
+        set gx [expr {[dict get $device ring_x0] - 0.2}]
+        clock_wire $gx [gate_west $device $gx] $t1 [dict get $device gate_y] $t1
+    }
+    clock_track $t1 [expr {$x + 9.13}] [expr {$x + 27.09}]
+    set dy [dict get $icascode_off drain_y]
+    rect m2 [expr {$riser_x - 0.2}] [expr {$dy - 0.21}] [expr {[dict get $icascode_off left] + 0.2}] [expr {$dy + 0.21}]
+
+    # lift
+    set dy [dict get $lift drain_y]
+    rect m2 [expr {[dict get $lift right] - 0.2}] [expr {$dy - 0.21}] [expr {[dict get $short_p left] + 0.2}] [expr {$dy + 0.21}]
+
+    # short, short_b, release, wake and pdb
+    column $short_p $short_n $t5 $t2
+    column $short_bp $short_bn $t2 $t3
+    column $release_p $release_n $t4 $t5
+    column $pdb_p $pdb_n $t3 $t2
+    set wake_x [dict get $ramp right]
+    clock_wire $wake_x [dict get $ramp drain_y] [dict get $reset drain_y] [dict get $ramp drain_y] [dict get $reset drain_y] $t4
+    set gx [expr {[dict get $ibuf_off ring_x0] - 0.2}]
+    clock_wire $gx [gate_west $ibuf_off $gx] $t2 [dict get $ibuf_off gate_y] $t2
+    foreach {device track} [list $icascode_off $t2 $switch $t2 $dummy $t3] {
+        set gx [expr {([dict get $device gate_x0] + [dict get $device gate_x1]) / 2.0}]
+        clock_wire $gx [dict get $device gate_y] $track [dict get $device gate_y] $track
+    }
+    clock_track $t2 [expr {$x - 10.0}] [expr {[dict get $short_bp ring_x0] - 0.2}]
+    clock_track $t2 [expr {[dict get $ibuf_off ring_x0] - 0.2}] [dict get $pdb_n right]
+    clock_track $t3 [expr {$x + 1.835}] [dict get $short_bn right]
+    clock_track $t4 [expr {$x - 5.0}] $wake_x
+    clock_track $t5 [expr {[dict get $short_p ring_x0] - 0.2}] [dict get $release_n right]
+
+    # timer capacitor top plates from the short and wake tracks
+    stack [expr {$x - 10.0}] $t2 m2 m4
+    rect m4 [expr {$x - 12.5}] [expr {$t2 - 0.3}] [expr {$x - 9.75}] [expr {$t2 + 0.3}]
+    stack [expr {$x - 5.0}] $t4 m2 m4
+    rect m4 [expr {$x - 5.3}] [expr {$t4 - 0.25}] [expr {$x - 4.7}] [expr {$y + 12.1}]
+
+    # pd to the reset, inverter and clamp gates
+    foreach device [list $reset $clamp] {
+        set gx [expr {[dict get $device ring_x0] - 0.2}]
+        set yb [bar_west $device $gx]
+        clock_wire $gx $yb $t3 $yb $t3
+    }
+    set pd_x [expr {$x + 37.61}]
+    clock_track $t3 [expr {[dict get $reset ring_x0] - 0.2}] $pd_x
+
+    return [dict create icascode [list $riser_x [expr {$t1 + 0.21}]] \
+        out [list [expr {[dict get $clamp ring_x0] + 1.3}] [dict get $clamp drain_y]] \
+        pd [list $pd_x $t3] \
+        strip [list [expr {$x - 18.38}] [expr {$x - 17.9}]]]
+}
+
 # The gates sit at the origin with the hold axis at x = 14.74. The clock sharpener is north-west
 # of them, and the buffer is below the hold capacitor with its follower gate on the axis.
-# Supplies come down two trunks on the west edge.
+# Supplies come down two trunks on the west edge. The buffer's wake timer sits east of the hold
+# capacitor on the buffer's top edge, and pd reaches it over the top of the clock.
 proc draw_core {} {
     load wurch_core -force
     set gates [draw_gates 0 0]
     set clock [draw_clock -43.54 9.0]
     set buffer [draw_buffer -43.09 -77.5]
     set axis [dict get $gates axis]
-    set west -46.6
+    set west -53.66
     set east [dict get $gates east]
 
     # phi and phib side by side to the sampling gate
@@ -705,6 +934,24 @@ proc draw_core {} {
     set hold_y [expr {([lindex $hold_pin 2] + [lindex $hold_pin 4]) / 2.0}]
     rect m4 [expr {$axis - 0.5}] [expr {$hold_y - 0.2}] [expr {$axis + 0.5}] -2.3
     cut via3 $axis $hold_y
+
+    # wake timer on the buffer's top edge: icascode up from the cascode gate line, out down
+    # from the clamp, avss from the gate rail to the wake capacitor's strip
+    lassign [dict get $buffer riser] riser_x riser_y
+    set wake [draw_wake [expr {$riser_x - 24.41}] [lindex [dict get $buffer outline] 3]]
+    lassign [dict get $wake icascode] x0 y1
+    rect m2 [expr {$x0 - 0.2}] [expr {$riser_y - 0.2}] [expr {$x0 + 0.2}] $y1
+    lassign [dict get $wake out] x0 y0
+    set out_pin [dict get $buffer out]
+    clock_wire $x0 $y0 [expr {([lindex $out_pin 2] + [lindex $out_pin 4]) / 2.0}] $y0
+    lassign [dict get $gates avss] r0 r1
+    rect m4 $east $r0 [lindex [dict get $wake strip] 1] $r1
+
+    # pd over the top of the clock, down to the clock's column and the wake timer
+    lassign [dict get $clock pd] x0 pd_y
+    lassign [dict get $wake pd] x1 y0
+    rect m3 $west [expr {$pd_y - 0.2}] [expr {$x1 + 0.2}] [expr {$pd_y + 0.2}]
+    clock_wire $x1 $y0 $pd_y $y0
 
     # avss: west trunk on m4, joined to the gate rail, the clock's top strap and the buffer's strap
     lassign [dict get $gates avss] r0 r1
@@ -739,6 +986,7 @@ proc draw_core {} {
     # ports, in the order of the schematic, and the inner nets that benches probe
     pin avdd m3 $trunk [expr {$bottom + 5.0}] [expr {$trunk + 0.6}] [expr {$bottom + 6.0}]
     pin avss m4 $west [expr {$bottom + 5.0}] [expr {$west + 1.0}] [expr {$bottom + 6.0}]
+    pin pd m3 $west [expr {$pd_y - 0.2}] [expr {$west + 0.6}] [expr {$pd_y + 0.2}]
     pin in m2 $west [expr {$in_y - 0.21}] [expr {$west + 0.6}] [expr {$in_y + 0.21}]
     pin inb m2 [expr {$east - 0.6}] [expr {$in_y - 0.21}] $east [expr {$in_y + 0.21}]
     set inbt_y [dict get $gates inbt_y]

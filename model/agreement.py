@@ -33,8 +33,8 @@ def model_feedthrough(parameters, folder):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    gates, c_hold, table = fit.fit(folder, header, netlist, os.environ["SIGNOFF_CORNER"],
-                                   float(os.environ["SIGNOFF_VDD"]))
+    gates, c_hold, t_wake, table = fit.fit(folder, header, netlist, os.environ["SIGNOFF_CORNER"],
+                                           float(os.environ["SIGNOFF_VDD"]))
     parameters = folder / "parameters.txt"
 
     transistors = transistor_feedthrough(folder, header, netlist)
@@ -52,6 +52,7 @@ def main():
     print(f"model_ron_0v9_ohm = {table['ron'][middle]:.2f}")
     print(f"model_t_off_0v9_ps = {table['t_off'][middle] * 1e12:.2f}")
     print(f"model_pedestal_0v9_mv = {table['pedestal'][middle] * 1e3:.3f}")
+    print(f"model_t_wake_us = {t_wake * 1e6:.4f}")
     print(f"feedthrough_transistor_db = {transistors:.3f}")
     print(f"feedthrough_model_db = {model:.3f}")
     print(f"feedthrough_error_db = {abs(model - transistors):.3f}")

@@ -16,7 +16,7 @@ module drive_wurch;
     real frequency, amplitude, offset = 0.9;
     int samples, skip = 0, fd;
 
-    wurch dut (.avdd(avdd), .avss(avss), .in(in), .vcm(vcm), .ibias(ibias), .clk(clk), .out(out));
+    wurch dut (.avdd(avdd), .avss(avss), .pd(1'b0), .in(in), .vcm(vcm), .ibias(ibias), .clk(clk), .out(out));
 
     task automatic required(input string name);
         if (!$test$plusargs(name)) $fatal(1, "drive_wurch: +%s is required", name);

@@ -12,6 +12,10 @@ sys.path.insert(0, str(ROOT))
 import meas  # noqa: E402
 from meas import MeasurementError  # noqa: E402
 
+# the wake-up bench's post script imports its neighbours by their bare names
+sys.path.append(str(ROOT / "benches"))
+import wakeup_post  # noqa: E402
+
 GRID = [round(0.3 + 0.1 * i, 1) for i in range(13)]
 TONE = 9.53125e6
 WINDOW = (60e-9, 0.95e-6)
@@ -27,6 +31,9 @@ RAMP_SLOPE = 25e6
 RAMP_STOP = 1e-9
 HOLD_FIT = (5e-9, 24e-9)
 SAMPLE_AFTER_EDGE = 24.5e-9
+
+# wakeup.sp: circuit 1 sleeps until pd falls, circuit 2 never does
+WAKE_COLUMNS = ("v(clk1)", "v(pd1)", "v(out1)", "v(out2)")
 
 
 def run_deck(deck, folder, header, netlist):
@@ -164,14 +171,25 @@ def edges(folder, tau, c_hold, gates):
             "leak": on_grid(held, leak), "out": out, "pedestal": pedestal}
 
 
-def write_table(path, corner, avdd, c_hold, copy_level, gates, table):
+def wake_up(folder):
+    """Time from pd falling until every later held sample stays within half an LSB of a circuit that never slept."""
+    record = meas.read_wrdata(folder / "wakeup.txt", WAKE_COLUMNS)
+    times, errors = wakeup_post.wake_errors(record[record.scale], *(record[name] for name in WAKE_COLUMNS))
+    t_wake, _ = wakeup_post.wake_time(times, errors)
+    if t_wake < 0:
+        raise MeasurementError(f"the held sample read {-t_wake * 1e9:.1f} ns before pd falls already agrees")
+    return t_wake
+
+
+def write_table(path, corner, avdd, c_hold, copy_level, t_wake, gates, table):
     scalars = [("corner", corner), ("avdd", f"{avdd:g}"), ("c_hold", f"{c_hold:.6e}"), ("r_source", f"{R_SOURCE:g}"),
                ("k_sample", f"{gates['k_sample']:.6e}"), ("k_cancel", f"{gates['k_cancel']:.6e}"),
                ("copy_gain", f"{gates['copy_gain']:.6f}"), ("copy_delay", f"{gates['copy_delay']:.6e}"),
-               ("copy_level", f"{copy_level:.6f}"), ("points", str(len(GRID)))]
+               ("copy_level", f"{copy_level:.6f}"), ("t_wake", f"{t_wake:.6e}"), ("points", str(len(GRID)))]
     lines = [f"# wurch model parameters at {corner}, fitted by model/fit.py from block runs on the extracted core",
              f"# copy_delay holds the copy's lag of {gates['copy_lag_deg']:.3f} degrees and the "
-             f"{gates['gate_phase_deg']:.3f} degrees between the gates' couplings, at {TONE:g} Hz"]
+             f"{gates['gate_phase_deg']:.3f} degrees between the gates' couplings, at {TONE:g} Hz",
+             "# t_wake comes from the wake-up bench's deck on the whole circuit"]
     lines += [f"{name} {value}" for name, value in scalars]
     lines.append("# v ron t_off charge leak out")
     for i, level in enumerate(GRID):
@@ -190,8 +208,10 @@ def fit(folder, header, netlist, corner, avdd):
     for name, values in table.items():
         if not np.isfinite(values).all():
             raise MeasurementError(f"fitted {name} is not finite: {values}")
-    write_table(folder / "parameters.txt", corner, avdd, c_hold, copy_level, gates, table)
-    return gates, c_hold, table
+    run_deck("benches/wakeup.sp", folder, header, netlist)
+    t_wake = wake_up(folder)
+    write_table(folder / "parameters.txt", corner, avdd, c_hold, copy_level, t_wake, gates, table)
+    return gates, c_hold, t_wake, table
 
 
 if __name__ == "__main__":

@@ -5,6 +5,7 @@ module tb_wurch;
     localparam real PI = 3.14159265358979323846;
     localparam real TONE = 9.53125e6;
     localparam real END = 2e-6;
+    localparam int CHECKS = 6;
 
     // held step
     localparam real STEP_AT = 5e-9;
@@ -22,6 +23,13 @@ module tb_wurch;
     localparam real CLOCK_X_UNTIL = 300e-9;
     localparam real CLOCK_Z_UNTIL = 400e-9;
 
+    // wake-up and pd toggling
+    // pd changes at step instants, so the checks half a step later see the model's response, and
+    // ready is judged against t_wake to within the 1 fs time precision.
+    localparam real WAKE_FALL = 310.2e-9;
+    localparam real HALF_LSB = 0.39e-3;
+    localparam real TIME_GRAIN = 1e-15;
+
     string table_file = TABLE;
 
     real avdd_on = 3.3, avss = 0.0, vcm = 0.9, ibias = 10e-6;
@@ -29,9 +37,17 @@ module tb_wurch;
     real step_out, sine_out, power_out;
     logic step_clk = 1'b1, sine_clk = 1'b1, power_clk = 1'bx;
 
-    wurch #(.PARAMETERS(TABLE)) step_dut (.avdd(avdd_on), .avss(avss), .in(step_in), .vcm(vcm), .ibias(ibias), .clk(step_clk), .out(step_out));
-    wurch #(.PARAMETERS(TABLE)) sine_dut (.avdd(avdd_on), .avss(avss), .in(sine_in), .vcm(vcm), .ibias(ibias), .clk(sine_clk), .out(sine_out));
-    wurch #(.PARAMETERS(TABLE)) power_dut (.avdd(power_avdd), .avss(avss), .in(sine_in), .vcm(vcm), .ibias(ibias), .clk(power_clk), .out(power_out));
+    // pd of toggle_dut is a net, so that z reaches the model as a released driver
+    real wake_out, awake_out, toggle_out;
+    logic clk = 1'b0, wake_pd = 1'b1, toggle_level = 1'b0, toggle_driven = 1'b1;
+    wire toggle_pd = toggle_driven ? toggle_level : 1'bz;
+
+    wurch #(.PARAMETERS(TABLE)) step_dut (.avdd(avdd_on), .avss(avss), .pd(1'b0), .in(step_in), .vcm(vcm), .ibias(ibias), .clk(step_clk), .out(step_out));
+    wurch #(.PARAMETERS(TABLE)) sine_dut (.avdd(avdd_on), .avss(avss), .pd(1'b0), .in(sine_in), .vcm(vcm), .ibias(ibias), .clk(sine_clk), .out(sine_out));
+    wurch #(.PARAMETERS(TABLE)) power_dut (.avdd(power_avdd), .avss(avss), .pd(1'b0), .in(sine_in), .vcm(vcm), .ibias(ibias), .clk(power_clk), .out(power_out));
+    wurch #(.PARAMETERS(TABLE)) wake_dut (.avdd(avdd_on), .avss(avss), .pd(wake_pd), .in(sine_in), .vcm(vcm), .ibias(ibias), .clk(clk), .out(wake_out));
+    wurch #(.PARAMETERS(TABLE)) awake_dut (.avdd(avdd_on), .avss(avss), .pd(1'b0), .in(sine_in), .vcm(vcm), .ibias(ibias), .clk(clk), .out(awake_out));
+    wurch #(.PARAMETERS(TABLE)) toggle_dut (.avdd(avdd_on), .avss(avss), .pd(toggle_pd), .in(sine_in), .vcm(vcm), .ibias(ibias), .clk(clk), .out(toggle_out));
 
     int failures = 0;
 
@@ -44,7 +60,7 @@ module tb_wurch;
     endtask
 
     // table values, read apart from the model
-    real c_hold, k_sample, k_cancel, copy_gain, copy_delay;
+    real c_hold, k_sample, k_cancel, copy_gain, copy_delay, t_wake;
     real grid [$], charge [$], leak [$], out_table [$];
 
     task automatic read_table();
@@ -67,11 +83,12 @@ module tb_wurch;
                 else if (key == "k_cancel") k_cancel = value;
                 else if (key == "copy_gain") copy_gain = value;
                 else if (key == "copy_delay") copy_delay = value;
+                else if (key == "t_wake") t_wake = value;
                 else found--;
             end
         end
         $fclose(fd);
-        if (grid.size() < 2 || found != 5) $fatal(1, "tb_wurch: %s gives no usable table", table_file);
+        if (grid.size() < 2 || found != 6) $fatal(1, "tb_wurch: %s gives no usable table", table_file);
     endtask
 
     function automatic int row_of(input real x);
@@ -153,6 +170,22 @@ module tb_wurch;
                     #24.5e-9;
                 end
             end
+            forever begin
+                #0.5e-9 clk = 1'b1;
+                #25e-9 clk = 1'b0;
+                #24.5e-9;
+            end
+            #(WAKE_FALL) wake_pd = 1'b0;
+            #200e-9 toggle_level = 1'b1;
+            #300.3e-9 toggle_level = 1'b0;
+            #900e-9 toggle_level = 1'bx;
+            #1000.7e-9 toggle_level = 1'b0;
+            #1200e-9 toggle_driven = 1'b0;
+            #1250e-9 begin
+                toggle_driven = 1'b1;
+                toggle_level = 1'b1;
+            end
+            #1300.1e-9 toggle_level = 1'b0;
         join_none
         forever begin
             now = $realtime;
@@ -162,11 +195,32 @@ module tb_wurch;
         end
     end
 
+    // converters on clk, one from the first edge after pd falls and one from t_wake later
+    // Each reads out and ready at the edge, as an ADC would take its sample.
+    real edge_time;
+    int early_taken = 0, early_untrusted = 0, late_taken = 0, late_untrusted = 0, late_off = 0;
+
+    always @(posedge clk) begin
+        edge_time = $realtime;
+        if (edge_time > WAKE_FALL) begin
+            early_taken++;
+            if (!wake_dut.ready) early_untrusted++;
+        end
+        if (edge_time >= WAKE_FALL + t_wake) begin
+            late_taken++;
+            if (!wake_dut.ready) late_untrusted++;
+            if (magnitude(wake_out - awake_out) > HALF_LSB) late_off++;
+        end
+    end
+
     // checks, half a step after each model step
     real t, first, first_time = 0, second, second_time = 0, held, expected_held, droop, expected_droop;
     real fit_end, fit_middle, measured_db, expected_db, real_part, imaginary_part;
     real out_low = 1e30, out_high = -1e30, seen_low = 1e30, seen_high = -1e30;
     int steps, bad_steps = 0, dead_steps = 0, range_steps = 0;
+    int unclamped_steps = 0, toggle_bad_steps = 0, toggle_unclamped_steps = 0, early_steps = 0, late_steps = 0;
+    bit toggle_asleep = 0;
+    real toggle_woken = -1e30, age;
 
     initial begin
         read_table();
@@ -201,6 +255,21 @@ module tb_wurch;
                 if (power_out < seen_low) seen_low = power_out;
                 if (power_out > seen_high) seen_high = power_out;
             end
+
+            if (t < WAKE_FALL && wake_out != avss) unclamped_steps++;
+
+            // ready from pd as the tb sees it, which in Verilator has no x or z
+            if (toggle_out != toggle_out || toggle_out > 1e30 || toggle_out < -1e30) toggle_bad_steps++;
+            if (toggle_pd !== 1'b0) begin
+                toggle_asleep = 1;
+                if (toggle_out != avss) toggle_unclamped_steps++;
+            end else if (toggle_asleep) begin
+                toggle_asleep = 0;
+                toggle_woken = t;
+            end
+            age = t - toggle_woken;
+            if (toggle_dut.ready && (toggle_asleep || age < t_wake - TIME_GRAIN)) early_steps++;
+            if (!toggle_dut.ready && !toggle_asleep && age >= t_wake + TIME_GRAIN) late_steps++;
             #(sine_dut.STEP);
         end
 
@@ -227,8 +296,21 @@ module tb_wurch;
             $sformatf("power-up over 1 us with clk x, z, then toggling: %0d steps, %0d NaN or infinite, %0d not 0 V below 2.7 V, %0d outside %.3f to %.3f V after the ramp (%.3f to %.3f V seen)",
                 steps, bad_steps, dead_steps, range_steps, out_low, out_high, seen_low, seen_high));
 
-        if (failures > 0) $fatal(1, "tb_wurch: %0d of 3 checks failed", failures);
-        $display("tb_wurch: 3 of 3 checks passed");
+        // wake-up, sampled after t_wake and sampled too early
+        verdict(late_taken > 0 && late_untrusted == 0 && late_off == 0 && unclamped_steps == 0,
+            $sformatf("converter waiting t_wake (%.4f us) after pd falls: %0d samples, %0d untrusted, %0d more than half an LSB from a model that never slept, %0d steps before the fall not at avss",
+                t_wake * 1e6, late_taken, late_untrusted, late_off, unclamped_steps));
+        verdict(early_untrusted > 0 && early_untrusted == early_taken - late_taken,
+            $sformatf("converter sampling from the first clk edge after pd falls: %0d of its %0d samples before t_wake flagged as untrusted, all of them needed and at least 1",
+                early_untrusted, early_taken - late_taken));
+
+        // pd toggling
+        verdict(toggle_bad_steps == 0 && toggle_unclamped_steps == 0 && early_steps == 0 && late_steps == 0,
+            $sformatf("pd toggled 0, 1, 0, x, 0, z, 1, 0 with clk running: %0d steps, %0d NaN or infinite, %0d not at avss with pd not 0, ready %0d steps early and %0d late",
+                steps, toggle_bad_steps, toggle_unclamped_steps, early_steps, late_steps));
+
+        if (failures > 0) $fatal(1, "tb_wurch: %0d of %0d checks failed", failures, CHECKS);
+        $display("tb_wurch: %0d of %0d checks passed", CHECKS, CHECKS);
         $finish;
     end
 endmodule

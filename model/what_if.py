@@ -4,7 +4,7 @@
 An edit changes the extracted netlist in a model bench's run folder, not the drawing, so its
 figures are estimates of the model refitted on the edited netlist. A scaled hold capacitor also
 refits the gate couplings, which fall as it grows, and reruns both track bandwidth decks on the
-edited core. The other edits keep the couplings of the run."""
+edited core. The other edits keep the couplings of the run, and every edit keeps the run's wake-up time."""
 import argparse
 import math
 import re
@@ -190,7 +190,8 @@ def edited(run, label, edit, folder, couplings=False, track_bandwidth=False):
     for name, values in table.items():
         if not np.isfinite(values).all():
             raise meas.MeasurementError(f"refitted {name} is not finite: {values}")
-    fit.write_table(folder / "parameters.txt", fitted["corner"], float(fitted["avdd"]), c_hold, copy_level, gates, table)
+    fit.write_table(folder / "parameters.txt", fitted["corner"], float(fitted["avdd"]), c_hold, copy_level,
+                    float(fitted["t_wake"]), gates, table)
 
     middle = fit.GRID.index(fit.VCM)
     print(f"{label} at {fitted['corner']}: c_hold {c_hold * 1e12:.4f} pF, ron at 0.9 V {table['ron'][middle]:.2f} ohm, "

@@ -8,6 +8,7 @@ module wurch #(
 ) (
     input real avdd,
     input real avss,
+    input logic pd,
     input real in,
     input real vcm,
     input real ibias,
@@ -18,7 +19,7 @@ module wurch #(
     localparam real POWER_GOOD = 2.7;
 
     string corner;
-    real avdd_fitted, c_hold, r_source, k_sample, k_cancel, copy_gain, copy_delay, copy_level;
+    real avdd_fitted, c_hold, r_source, k_sample, k_cancel, copy_gain, copy_delay, copy_level, t_wake;
     int points;
     real grid [0:MAX_POINTS+1], ron [0:MAX_POINTS+1], t_off [0:MAX_POINTS+1];
     real charge [0:MAX_POINTS+1], leak [0:MAX_POINTS+1], out_table [0:MAX_POINTS+1];
@@ -27,6 +28,12 @@ module wurch #(
     real t, v, inb, in_last, inb_last, in_fall, in_sample, in_sample_last;
     real v_held, in_held, inb_held, leak_held, t_hold, t_fall, share;
     bit on, closing;
+
+    // power-down and wake-up
+    // pd is read once a step like in, so ready rises at the first step at least t_wake after the
+    // step that saw pd fall, never before.
+    bit asleep, ready;
+    real t_woken;
 
     // A negative copy_delay means that the copy leads, so the sampling gate's term is delayed instead.
     real history [$];
@@ -130,12 +137,13 @@ module wurch #(
         read_number("copy_gain", copy_gain);
         read_number("copy_delay", copy_delay);
         read_number("copy_level", copy_level);
+        read_number("t_wake", t_wake);
         read_number("points", count);
         if (count != $floor(count) || count < 2 || count > MAX_POINTS)
             $fatal(1, "wurch: points in %s is %g, not a whole number from 2 to %0d", file, count, MAX_POINTS);
         points = int'(count);
-        if (c_hold <= 0 || r_source < 0)
-            $fatal(1, "wurch: %s needs c_hold above 0 and r_source not below 0", file);
+        if (c_hold <= 0 || r_source < 0 || t_wake < 0)
+            $fatal(1, "wurch: %s needs c_hold above 0, and r_source and t_wake not below 0", file);
 
         for (int row = 1; row <= points; row++) begin
             $sformat(text, "row %0d of %0d", row, points);
@@ -199,17 +207,20 @@ module wurch #(
     `define WURCH_AT(column, x) \
         (column[segment] + (column[segment + 1] - column[segment]) * ((x) - low) / (high - low))
 
+    // clk is ignored in power-down
     always @(clk)
-        if (clk === 1'b1) begin
-            on = 1;
-            closing = 0;
-        end else if (on && !closing) begin
-            closing = 1;
-            t_fall = $realtime;
-            t_hold = -1;
+        if (pd === 1'b0) begin
+            if (clk === 1'b1) begin
+                on = 1;
+                closing = 0;
+            end else if (on && !closing) begin
+                closing = 1;
+                t_fall = $realtime;
+                t_hold = -1;
+            end
         end
 
-    // held values taken without a pedestal, at start and while unpowered
+    // held values taken without a pedestal, at start, while unpowered and in power-down
     task rest();
         t = $realtime;
         v = in;
@@ -229,6 +240,28 @@ module wurch #(
         if (clk !== 1'b1) on = 0;
         closing = 0;
         out = 0.0;
+    endtask
+
+    // pd high or unknown: gate off whatever clk does, the held value lost and out clamped to avss
+    task sleep();
+        rest();
+        on = 0;
+        closing = 0;
+        out = avss;
+    endtask
+
+    // ready from the time since pd fell
+    task watch_pd();
+        if (pd !== 1'b0) begin
+            asleep = 1;
+            ready = 0;
+        end else if (asleep) begin
+            asleep = 0;
+            t_woken = $realtime;
+            on = clk === 1'b1;
+            closing = 0;
+        end
+        if (!asleep && !ready) ready = $realtime - t_woken >= t_wake;
     endtask
 
     // turn-off instant, from in at the falling edge, then the pedestal at that instant
@@ -270,9 +303,13 @@ module wurch #(
         inb = copy_level - copy_gain * (in - vcm);
         segment = 1;
         rest();
-        on = clk === 1'b1;
+
+        // A pd that is 0 from the start counts as low for ever, so the model starts ready.
+        asleep = pd !== 1'b0;
+        ready = !asleep;
+        on = clk === 1'b1 && !asleep;
         closing = 0;
-        out = avdd < POWER_GOOD ? 0.0 : out_low + out_slope * (v - low);
+        out = avdd < POWER_GOOD ? 0.0 : asleep ? avss : out_low + out_slope * (v - low);
 
         forever begin
             #(STEP);
@@ -289,8 +326,11 @@ module wurch #(
             in_sample_last = in_sample;
             in_sample = (1 - sample_part) * history[newest - sample_steps] + sample_part * history[newest - sample_steps - 1];
 
+            watch_pd();
             if (avdd < POWER_GOOD) begin
                 power_down();
+            end else if (asleep) begin
+                sleep();
             end else begin
                 if (closing) turn_off();
 

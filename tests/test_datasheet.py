@@ -121,3 +121,90 @@ def test_status_judges_only_the_limit_corners():
     assert line.status() == "missed at tt_3v3_25"
     line.values["tt_3v3_25"] = None
     assert line.status() == "not run"
+
+
+def test_ports_are_those_of_the_readme():
+    text = (ROOT / "README.md").read_text()
+    section = text.split("## Ports", 1)[1].split("\n## ", 1)[0]
+    rows = [[cell.strip() for cell in line.strip().strip("|").split("|")]
+            for line in section.splitlines() if line.startswith("|")]
+    ports = table_rows(datasheet.ports())
+    assert [[label, *cells] for label, cells in ports.items()] == [rows[0]] + rows[2:]
+    assert ["pd", "logic input", "0 to avdd", "power-down, high is down"] in rows
+
+
+def run_folders(root, figures, tables=None):
+    """Run folders of a sign-off in the layout of signoff's output, from {(bench, corner): {name: value}}."""
+    for (bench, corner), values in figures.items():
+        folder = root / "signoff" / "spec" / bench / corner
+        folder.mkdir(parents=True)
+        (folder / "post.log").write_text("".join(f"{name} = {value}\n" for name, value in values.items()))
+    for corner, case in (tables or {}).items():
+        (root / "signoff" / "spec" / "wakeup" / corner / "wakeup_samples.txt").write_text((CASES / case).read_text())
+    return datasheet.Runs(root / "signoff", root / "core", root / "characterise", root / "sweep.csv")
+
+
+def table_rows(lines):
+    rows = []
+    for line in lines:
+        if line.startswith("   * -"):
+            rows.append([])
+        if rows and line.lstrip().startswith(("* -", "-")):
+            rows[-1].append(line.split("-", 1)[1].strip())
+    return {row[0]: row[1:] for row in rows}
+
+
+POWERDOWN = {"powerdown_ua": 0.0283, "powerdown_out_mv": 0.0001, "powerdown_phi_v": 0,
+             "powerdown_ibias_shift_mv": 0.0061}
+WAKEUP = {"wakeup_us": 0.55, "wakeup_samples": 12, "wakeup_last_error_mv": -0.0259}
+
+
+def test_power_down_table_leaves_a_missing_corner_empty(tmp_path):
+    figures = {("powerdown", corner): POWERDOWN for corner in CORNERS}
+    figures[("wakeup", "tt_3v3_25")] = WAKEUP
+    figures[("wakeup", "ff_3v6_125")] = dict(WAKEUP, wakeup_us=2.5)
+    runs = run_folders(tmp_path, figures)
+    lines = datasheet.power_down(runs)
+    rows = table_rows(lines)
+    assert rows["avdd current, pd high (uA)"] == ["1 or less (project)", "0.028", "0.028", "0.028",
+                                                   "extracted core", "1", "met"]
+    wake = next(row for label, row in rows.items() if label.startswith("Time after pd falls"))
+    assert wake == ["2 or less (project)", "0.55", "", "2.50", "extracted core", "1", "missed at ff_3v6_125"]
+    text = " ".join(lines)
+    assert "No wakeup run was found at ss_3v0_m40." in text
+    assert "No powerdown run" not in text
+    assert "2.50 us at ff_3v6_125" in text
+    assert "wakeup: no run at ss_3v0_m40" in runs.missing["signoff"]
+
+
+def test_power_down_without_runs_is_left_out(tmp_path):
+    runs = run_folders(tmp_path, {})
+    assert datasheet.power_down(runs) == []
+    assert any(item.startswith("powerdown: no runs") for item in runs.missing["signoff"])
+    assert any(item.startswith("wakeup: no runs") for item in runs.missing["signoff"])
+
+
+def test_wakeup_curve_leaves_out_a_missing_corner(tmp_path):
+    figures = {("wakeup", corner): WAKEUP for corner in CORNERS}
+    runs = run_folders(tmp_path, figures, {"tt_3v3_25": "datasheet_wakeup_samples.txt",
+                                           "ff_3v6_125": "datasheet_wakeup_samples.txt"})
+    block = datasheet.wakeup_curve(runs, tmp_path)
+    assert (tmp_path / "wakeup.png").stat().st_size > 0
+    caption = " ".join(" ".join(block).split())
+    assert "No samples were found at ss_3v0_m40" in caption
+    assert "as much as 2,192 mV" in caption
+    assert any(item.startswith("wakeup: no table") for item in runs.missing["signoff"])
+
+
+def test_wakeup_curve_without_runs_is_not_drawn(tmp_path):
+    runs = run_folders(tmp_path, {})
+    assert datasheet.wakeup_curve(runs, tmp_path) is None
+    assert not (tmp_path / "wakeup.png").exists()
+
+
+def test_garbled_wakeup_samples_fail(tmp_path):
+    runs = run_folders(tmp_path, {("wakeup", corner): WAKEUP for corner in CORNERS},
+                       {corner: "datasheet_wakeup_samples.txt" for corner in CORNERS[:2]}
+                       | {"ff_3v6_125": "datasheet_wakeup_garbled.txt"})
+    with pytest.raises(datasheet.GarbledInput, match="wakeup_samples.txt: line 5"):
+        datasheet.wakeup_curve(runs, tmp_path)

@@ -1,11 +1,13 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from meas import MeasurementError
-from model import fit
+from model import fit, simulate
 
+CASES = Path(__file__).resolve().parent / "cases"
 OMEGA = 2 * math.pi * fit.TONE
 COLUMNS = ("v(copy_c)", "v(inb_c)", "v(xcore_c.hold)", "v(in_s)", "v(xcore_s.hold)")
 
@@ -81,3 +83,47 @@ def test_on_grid_extends_the_end_segments():
     assert values[fit.GRID.index(0.3)] == pytest.approx(1.3)
     assert values[fit.GRID.index(0.9)] == pytest.approx(1.9)
     assert values[fit.GRID.index(1.5)] == pytest.approx(2.4 + 0.2 * 0.4 / 0.3)
+
+
+def write_wakeup(folder, error, fall=100.5e-9, end=1.2e-6):
+    """A wake-up record: the slept circuit's out is clamped until pd falls, then off by error(t - fall)."""
+    t = np.arange(0, end, 0.1e-9)
+    phase = np.mod(t, 50e-9)
+    clock = np.where((phase >= 1e-9) & (phase < 25e-9), 3.3, 0.0)
+    clock = np.where(phase < 1e-9, 3.3 * phase / 1e-9, clock)
+    clock = np.where((phase >= 25e-9) & (phase < 26e-9), 3.3 * (26e-9 - phase) / 1e-9, clock)
+    pd = np.clip(3.3 * (fall + 0.5e-9 - t) / 1e-9, 0.0, 3.3)
+    awake = 1.9 + 0.2 * np.sin(2 * math.pi * 1.09375e6 * t)
+    slept = np.where(t < fall, 0.0, awake + error(t - fall))
+    rows = np.column_stack([t, clock, pd, slept, awake])
+    np.savetxt(folder / "wakeup.txt", rows, header="time " + " ".join(fit.WAKE_COLUMNS), comments="")
+
+
+def test_wake_up(tmp_path):
+    # 10 mV decaying with 50 ns passes half an LSB 162 ns after the fall, between samples read at 149.5 and 199.5 ns
+    write_wakeup(tmp_path, lambda after: 10e-3 * np.exp(-after / 50e-9))
+    assert fit.wake_up(tmp_path) == pytest.approx(199.5e-9, abs=0.1e-9)
+
+
+def test_wake_up_refuses_a_circuit_that_never_agrees(tmp_path):
+    write_wakeup(tmp_path, lambda after: np.full_like(after, 1e-3))
+    with pytest.raises(MeasurementError):
+        fit.wake_up(tmp_path)
+
+
+def test_wake_up_missing_record_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="missing"):
+        fit.wake_up(tmp_path)
+
+
+def test_written_table_runs_in_the_model(tmp_path):
+    lines = (CASES / "model_parameters.txt").read_text().splitlines()
+    rows = np.array([line.split() for line in lines if len(line.split()) == 6 and line[0] != "#"], dtype=float)
+    table = {name: rows[:, column] for column, name in enumerate(("v", "ron", "t_off", "charge", "leak", "out"))}
+    gates = {"k_sample": 2.7e-3, "k_cancel": 2.67e-3, "copy_gain": 1.0174, "copy_delay": 4.1e-10,
+             "copy_lag_deg": 1.2, "gate_phase_deg": 0.3}
+    path = tmp_path / "parameters.txt"
+    fit.write_table(path, "tt_3v3_25", 3.3, 1.05e-12, 1.65, 4.495e-7, gates, table)
+    assert "t_wake 4.495000e-07" in path.read_text().splitlines()
+    held = simulate.held_samples(path, 1e6, 0.0, 3, 1, offset=0.9)
+    assert np.isfinite(held).all()

@@ -62,6 +62,8 @@ def test_feedthrough_figure(case):
     ("missing", "has copy_level where copy_delay is expected"),
     ("unsorted", "v of row 7 of 13 .* does not increase"),
     ("extra_row", "more rows than points"),
+    ("no_wake", "has points where t_wake is expected"),
+    ("wake_negative", "t_wake not below 0"),
 ])
 def test_bad_table_fails(case, message):
     with pytest.raises(simulate.ModelError, match=message):

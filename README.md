@@ -112,23 +112,30 @@ and extracts to 1,438 fF of wiring capacitance (`wurch_core.area_um2` and
 | vcm | analog input | 0.9 V | gate of the invert stage, no DC current |
 | ibias | bias input | 10 uA into the pin | constant, from the converter's reference |
 | clk | clock | 0 to avdd | 20 MHz, high is track |
+| pd | logic input | 0 to avdd | power-down, high is down |
 | out | analog output | 1.3 to 2.6 V | hold plus one Vsg, drives the DAC (1 pF) |
 
-Inside `wurch`, `wurch_bias` feeds `wurch_core` on two nets: `ibuf` (20 uA into the filtered source leg of
+With pd high every bias leg is off and avdd draws the powerdown row's current. ibias still takes
+its 10 uA into the reference diode, at its normal level, so the converter's reference stays in
+regulation. out is clamped to avss, and clk is ignored, so no sample is taken. After pd falls,
+held samples are within half an LSB of a circuit that never slept after the wakeup row's time,
+and the converter must wait that long before it trusts a sample.
+
+Inside `wurch`, `wurch_bias` feeds `wurch_core` on two nets: `ibuf` (40 uA into the filtered source leg of
 the buffer) and `icascode` (120 uA into the buffer's cascode gate leg). Both are ports of `wurch_core` and
-of `wurch_bias` only.
+of `wurch_bias` only, as is pd's path into the core.
 
 ## Blocks
 
 | Cell | Function |
 |---|---|
-| `wurch_bias` | NMOS diode on ibias and mirror legs for the invert tails, the conditioning stages and the buffer's two legs (filtered) |
+| `wurch_bias` | NMOS diode on ibias and mirror legs for the invert tails, the conditioning stages and the buffer's two legs; in power-down the mirror line leaves the diode and every gate line goes to its off rail |
 | `wurch_invert` | degenerated PMOS pair, in against vcm, cascoded tails, res_high_po loads to avss |
 | `wurch_condition_p` | first conditioning stage: PMOS pair, loads to avss, PMOS followers in their own wells |
 | `wurch_condition_n` | second conditioning stage: NMOS pair, loads to avdd, NMOS followers in isolated p-wells; drives inb and inbt |
 | `wurch_gates` | sampling gate (NMOS 60/0.5, PMOS 4/0.5), equal cancelling and dummy gates, 1 pF hold capacitor |
-| `wurch_clock` | inverter chain from clk to phi (four inversions) and phib (three), delay-matched |
-| `wurch_buffer` | PMOS follower with its n-well on out, cascoded 0.3 mA source with a filtered source gate and a cascode gate from its own 120 uA leg |
+| `wurch_clock` | NAND of clk and pdb, then inverter chains to phi (four inversions in all) and phib (three), delay-matched |
+| `wurch_buffer` | PMOS follower with its n-well on out, cascoded 0.3 mA source with a filtered source gate and a cascode gate from its own 120 uA leg; in power-down out is clamped to avss, and after wake-up a timed switch shorts the source's filter for about 1 us |
 | `wurch_core` | the drawn core: `wurch_gates`, `wurch_clock` and `wurch_buffer`, with hold, phi and phib as inner nets |
 | `wurch_wires` | estimated wire loads of the routes outside the core |
 | `wurch` | top level |
@@ -183,8 +190,10 @@ Corners are tt_3v3_25, ss_3v0_m40 (resistors and capacitors high) and ff_3v6_125
 | `droop` | in at 0.5 V and 1.3 V, one hold edge, slope of hold 5 to 24 ns after it; a lone 1 pF capacitor is the null case | `droop_uv_per_ns` (larger magnitude), `droop_null_uv_per_ns` |
 | `bandwidth` | AC from the source to out, clk held high, in at 0.9 V | `f3db_mhz` |
 | `bandwidth` of `signoff/wurch_core.toml` | the core alone from a 50 ohm source, clk high through 200 ohm, 20 uA from ibuf and 120 uA from icascode, inb and inbt at half the supply through 300 ohm, 1 pF on out | `f3db_mhz` |
-| `model` | command `model/agreement.py`: block runs on the extracted core (couplings of the off gates and the copy at 9.53125 MHz, tracking and hold capacitance, turn-off instant, pedestal, leakage and buffer over 0.3 to 1.5 V), the fitted table, the model on the feedthrough stimulus and the 1.09375 MHz record, and the feedthrough deck on transistors | `feedthrough_model_db`, `feedthrough_transistor_db`, `feedthrough_error_db`, `sfdr_model_dbc`, and the main parameters |
+| `model` | command `model/agreement.py`: block runs on the extracted core (couplings of the off gates and the copy at 9.53125 MHz, tracking and hold capacitance, turn-off instant, pedestal, leakage and buffer over 0.3 to 1.5 V, and the wakeup deck for the wake-up time), the fitted table, the model on the feedthrough stimulus and the 1.09375 MHz record, and the feedthrough deck on transistors | `feedthrough_model_db`, `feedthrough_transistor_db`, `feedthrough_error_db`, `sfdr_model_dbc`, and the main parameters |
 | `step` | three whole circuits: in steps from 0.5 to 1.3 V in the middle of a hold and back 20 clocks later, beside circuits held at 1.3 V and at 0.5 V; 20 held samples each way | `step_error_up_mv`, `step_error_down_mv`, `step_error_mv` (larger magnitude), `step_settled` (0 when the error is still above half an LSB within the last 5 of the 20 samples), `step_samples_to_half_lsb` (when settled) |
+| `powerdown` | whole circuit awake for 4 clocks, then pd high with clk running and the 1.09375 MHz input on, ibias fed from a supply of its own; avdd current averaged over the whole clocks from 0.5 us after pd rises | `powerdown_ua`, `powerdown_out_mv`, `powerdown_phi_v`, `powerdown_ibias_shift_mv` |
+| `wakeup` | two whole circuits on one 1.09375 MHz source, one starting from its operating point in power-down with pd falling at 100.5 ns, one that never slept; held samples to 3.6 us | `wakeup_us` (pd falling to the first held sample from which every later one is within half an LSB of the other circuit), `wakeup_samples`, `wakeup_last_error_mv` |
 | `supply_rejection` | whole circuit with 10 mV of 9.53125 MHz ripple on avdd, in at 0.9 V, clk held low after 450 ns of track, beside a circuit on a quiet supply whose traces are subtracted | `supply_rejection_out_db`, `supply_rejection_hold_db`, `supply_rejection_track_db`, `supply_rejection_null_db` |
 | `copy` | copy chain alone, 150 fF on inb and inbt | copy gain and phase |
 | `track` | the core with ideal copies on inb and inbt | phi fall, skew, pedestals, bandwidth, droop |
@@ -234,16 +243,46 @@ of the rows.
 ## Model
 
 `model/wurch.sv` is a real-number SystemVerilog model of the whole track-and-hold for chip
-simulations, with the ports of `wurch` (avdd, in, vcm and out real, clk logic). It steps at
-20 ps. In track, hold follows in through (50 ohm + Ron(v)) x Ch. The gate turns off at the
-fitted instant after the falling clk edge and adds the pedestal q(v) / Ch. In hold,
-v = v_held + k_s (in - in_held) + k_c (inb - inb_held) - I_leak t / Ch, where inb is the copy
--g in(t - tau) about its own level, and out is the buffer's transfer of v. Every parameter is
-read at time 0 from a table that `model/fit.py` writes from block runs at one corner
-(`parameters.txt` in the model bench's run folder); nothing is typed in. The model and its
-testbench run in Icarus Verilog 13 (`iverilog -g2012`), which the project uses. The model and
-`model/tb_wurch.sv` also run in Verilator 5 (`verilator --binary --timing`); the record driver
-`model/drive_wurch.sv` does not, and `model/simulate.py` runs it in Icarus.
+simulations, with the ports of `wurch` (avdd, avss, in, vcm, ibias and out real, pd and clk
+logic). It steps at 20 ps. In track, hold follows in through (50 ohm + Ron(v)) x Ch. The gate
+turns off at the fitted instant after the falling clk edge and adds the pedestal q(v) / Ch. In
+hold, v = v_held + k_s (in - in_held) + k_c (inb - inb_held) - I_leak t / Ch, where inb is the
+copy -g in(t - tau) about its own level, and out is the buffer's transfer of v. Every parameter
+is read at time 0 from a table that `model/fit.py` writes at one corner (`parameters.txt` in the
+model bench's run folder), from block runs and, for the wake-up time t_wake, from the wake-up
+bench's deck on the whole circuit; nothing is typed in. The model bench prints t_wake as
+`model_t_wake_us`.
+
+pd is read once a step. While it is high the gate is off whatever clk does, the held value is
+lost and out is clamped to avss. An unknown or undriven pd (x or z) is taken as power-down. After
+pd falls the model tracks and holds at once, as if it had never slept, but the transistors'
+first held samples are off by volts while the bias comes back, and agree within half an LSB
+only after t_wake. The model does not reproduce that error. It flags the window instead with
+its internal bit `ready`, which a testbench reads hierarchically (`dut.ready`) at each sample:
+
+| pd | Gate | out | ready |
+|---|---|---|---|
+| 1, x or z | off | avss | 0 |
+| 0 for less than t_wake | follows clk | as in normal operation, not to be trusted | 0 |
+| 0 for t_wake or longer, or since time 0 | follows clk | as in normal operation | 1 |
+
+`ready` rises at the first step at least t_wake after the step that saw pd fall, never
+earlier. It covers pd only. Below 2.7 V on avdd out is 0 V whatever pd does, and the model does
+not time the power-up of avdd.
+
+The testbench `model/tb_wurch.sv` checks a held step, the held sine's feedthrough against the
+table, a power-up with clk unknown, and power-down. In the last, a converter that waits t_wake
+after pd falls takes only trusted samples, each within half an LSB of a model that never slept,
+a converter that samples from the first clk edge after the fall must be caught on every sample
+before t_wake, and pd toggled through 0, 1, x and z with clk running must leave out finite,
+at avss while pd is not 0, and `ready` neither early nor late.
+
+The model and its testbench run in Icarus Verilog 13 (`iverilog -g2012`), which the project
+uses. They also run in Verilator 5 (`verilator --binary --timing -Wno-fatal`, because its lint
+warnings on the model are otherwise fatal). Verilator has two states, so there an x or z on pd
+reads as 0, and the testbench's x and z steps test power-down in Icarus only. The record driver
+`model/drive_wurch.sv`, which ties pd low, does not run in Verilator, and `model/simulate.py`
+runs it in Icarus.
 
 Records too long for transistors come from the model: `make model` writes SFDR over amplitude
 and frequency on 1,024 samples into `runs/model_sweep.csv`, which says so in its header.
