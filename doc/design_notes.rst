@@ -184,8 +184,10 @@ recover after pd falls, on the schematic with the internal nodes of the wakeup d
 The switch opens when the timer trips, 0.95 to 1.0 us after pd falls. The wake-up time is set by
 the recovery of ``ibuf`` with the bypass closed, and the bypass's injection then leaves the
 held samples 0.12 to 0.25 mV off, inside the 0.39 mV. On the schematic the wakeup bench read
-0.55, 0.70 and 0.50 us at tt, ss and ff. The figures on the extracted core are in the
-datasheet.
+0.55, 0.70 and 0.50 us at tt, ss and ff, and on the extracted core 0.60, 0.70 and 0.55 us
+(``signoff sim signoff/wurch.toml wakeup powerdown``). The margin is thinnest at the bypass's
+opening at ff: the model's own wake-up deck, on a DC input of 0.9 V, reads 1.05 us there,
+because the opening's step of about 0.35 mV at out crosses the 0.39 mV band at that level.
 
 Held-sample SFDR and the solver tolerance
 -----------------------------------------

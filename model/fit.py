@@ -32,8 +32,9 @@ RAMP_STOP = 1e-9
 HOLD_FIT = (5e-9, 24e-9)
 SAMPLE_AFTER_EDGE = 24.5e-9
 
-# wakeup.sp: circuit 1 sleeps until pd falls, circuit 2 never does
-WAKE_COLUMNS = ("v(clk1)", "v(pd1)", "v(out1)", "v(out2)")
+# wake.sp: one circuit on a DC input, whose settled level is the mean of its last held samples
+WAKE_COLUMNS = ("v(clk)", "v(pd)", "v(out)")
+WAKE_SETTLED = 10
 
 
 def run_deck(deck, folder, header, netlist):
@@ -172,9 +173,13 @@ def edges(folder, tau, c_hold, gates):
 
 
 def wake_up(folder):
-    """Time from pd falling until every later held sample stays within half an LSB of a circuit that never slept."""
-    record = meas.read_wrdata(folder / "wakeup.txt", WAKE_COLUMNS)
-    times, errors = wakeup_post.wake_errors(record[record.scale], *(record[name] for name in WAKE_COLUMNS))
+    """Time from pd falling until every later held sample stays within half an LSB of the settled level."""
+    record = meas.read_wrdata(folder / "wake.txt", WAKE_COLUMNS)
+    t, clock, pd, out = record[record.scale], *(record[name] for name in WAKE_COLUMNS)
+    times, held = wakeup_post.wake_errors(t, clock, pd, out, np.zeros_like(out))
+    if held.size < 2 * WAKE_SETTLED:
+        raise MeasurementError(f"only {held.size} held samples after pd falls, fewer than {2 * WAKE_SETTLED}")
+    errors = held - held[-WAKE_SETTLED:].mean()
     t_wake, _ = wakeup_post.wake_time(times, errors)
     if t_wake < 0:
         raise MeasurementError(f"the held sample read {-t_wake * 1e9:.1f} ns before pd falls already agrees")
@@ -189,7 +194,7 @@ def write_table(path, corner, avdd, c_hold, copy_level, t_wake, gates, table):
     lines = [f"# wurch model parameters at {corner}, fitted by model/fit.py from block runs on the extracted core",
              f"# copy_delay holds the copy's lag of {gates['copy_lag_deg']:.3f} degrees and the "
              f"{gates['gate_phase_deg']:.3f} degrees between the gates' couplings, at {TONE:g} Hz",
-             "# t_wake comes from the wake-up bench's deck on the whole circuit"]
+             "# t_wake comes from model/wake.sp, the whole circuit waking on a DC input"]
     lines += [f"{name} {value}" for name, value in scalars]
     lines.append("# v ron t_off charge leak out")
     for i, level in enumerate(GRID):
@@ -208,7 +213,7 @@ def fit(folder, header, netlist, corner, avdd):
     for name, values in table.items():
         if not np.isfinite(values).all():
             raise MeasurementError(f"fitted {name} is not finite: {values}")
-    run_deck("benches/wakeup.sp", folder, header, netlist)
+    run_deck("model/wake.sp", folder, header, netlist)
     t_wake = wake_up(folder)
     write_table(folder / "parameters.txt", corner, avdd, c_hold, copy_level, t_wake, gates, table)
     return gates, c_hold, t_wake, table

@@ -85,18 +85,17 @@ def test_on_grid_extends_the_end_segments():
     assert values[fit.GRID.index(1.5)] == pytest.approx(2.4 + 0.2 * 0.4 / 0.3)
 
 
-def write_wakeup(folder, error, fall=100.5e-9, end=1.2e-6):
-    """A wake-up record: the slept circuit's out is clamped until pd falls, then off by error(t - fall)."""
+def write_wakeup(folder, error, fall=100.5e-9, end=1.7e-6):
+    """A wake-up record on a DC input: out is clamped until pd falls, then off its level by error(t - fall)."""
     t = np.arange(0, end, 0.1e-9)
     phase = np.mod(t, 50e-9)
     clock = np.where((phase >= 1e-9) & (phase < 25e-9), 3.3, 0.0)
     clock = np.where(phase < 1e-9, 3.3 * phase / 1e-9, clock)
     clock = np.where((phase >= 25e-9) & (phase < 26e-9), 3.3 * (26e-9 - phase) / 1e-9, clock)
     pd = np.clip(3.3 * (fall + 0.5e-9 - t) / 1e-9, 0.0, 3.3)
-    awake = 1.9 + 0.2 * np.sin(2 * math.pi * 1.09375e6 * t)
-    slept = np.where(t < fall, 0.0, awake + error(t - fall))
-    rows = np.column_stack([t, clock, pd, slept, awake])
-    np.savetxt(folder / "wakeup.txt", rows, header="time " + " ".join(fit.WAKE_COLUMNS), comments="")
+    slept = np.where(t < fall, 0.0, 1.9 + error(t - fall))
+    rows = np.column_stack([t, clock, pd, slept])
+    np.savetxt(folder / "wake.txt", rows, header="time " + " ".join(fit.WAKE_COLUMNS), comments="")
 
 
 def test_wake_up(tmp_path):
@@ -105,9 +104,15 @@ def test_wake_up(tmp_path):
     assert fit.wake_up(tmp_path) == pytest.approx(199.5e-9, abs=0.1e-9)
 
 
-def test_wake_up_refuses_a_circuit_that_never_agrees(tmp_path):
-    write_wakeup(tmp_path, lambda after: np.full_like(after, 1e-3))
+def test_wake_up_refuses_a_circuit_still_moving_at_the_end(tmp_path):
+    write_wakeup(tmp_path, lambda after: 1e-3 * np.cos(2 * math.pi * after / 0.8e-6))
     with pytest.raises(MeasurementError):
+        fit.wake_up(tmp_path)
+
+
+def test_wake_up_refuses_a_short_record(tmp_path):
+    write_wakeup(tmp_path, lambda after: 10e-3 * np.exp(-after / 50e-9), end=0.9e-6)
+    with pytest.raises(MeasurementError, match="fewer than 20"):
         fit.wake_up(tmp_path)
 
 

@@ -89,9 +89,9 @@ above its Vdsat over the input range at the eight extremes (`runs/headroom.txt`)
 ![wurch_core layout](doc/wurch_core.png)
 
 The core is drawn by `layout/wurch_core.tcl` in Magic from the PDK's device generators, and
-`layout/picture.py` draws `doc/wurch_core.png` from its GDS with KLayout. It covers 14,120 um2
-and extracts to 1,438 fF of wiring capacitance (`wurch_core.area_um2` and
-`wurch_core.wiring_fF` of `signoff run signoff/wurch_core.toml`), and to 166 MOS, one a finger.
+`layout/picture.py` draws `doc/wurch_core.png` from its GDS with KLayout. It covers 15,043 um2
+and extracts to 1,609 fF of wiring capacitance (`wurch_core.area_um2` and
+`wurch_core.wiring_fF` of `signoff run signoff/wurch_core.toml`), and to 190 MOS, one a finger.
 
 | Pair | How it is drawn |
 |---|---|
@@ -101,6 +101,7 @@ and extracts to 1,438 fF of wiring capacitance (`wurch_core.area_um2` and
 | phi and phib | side by side on metal3 from the clock sharpener to the sampling gate, about 20 and 18 um long |
 | buffer mirror | reference devices in a column beside the source device, fingers in the same orientation, wells on avdd |
 | cascode gate leg | its diode and reference stacked in a column of their own at the east edge, outside the filter capacitor, joined to the cascode's gate over the bias column on metal2 |
+| power-down | the clock's pdb inverter and NAND device in a column west of its input stage; the buffer's wake timer, filter bypass and dummy on the filter capacitor's top edge, the bypass and dummy in an n-well of their own on ibuf, about 17 um from the hold riser; pd on metal3 from the top of the west edge |
 
 ## Ports
 
@@ -190,7 +191,7 @@ Corners are tt_3v3_25, ss_3v0_m40 (resistors and capacitors high) and ff_3v6_125
 | `droop` | in at 0.5 V and 1.3 V, one hold edge, slope of hold 5 to 24 ns after it; a lone 1 pF capacitor is the null case | `droop_uv_per_ns` (larger magnitude), `droop_null_uv_per_ns` |
 | `bandwidth` | AC from the source to out, clk held high, in at 0.9 V | `f3db_mhz` |
 | `bandwidth` of `signoff/wurch_core.toml` | the core alone from a 50 ohm source, clk high through 200 ohm, 20 uA from ibuf and 120 uA from icascode, inb and inbt at half the supply through 300 ohm, 1 pF on out | `f3db_mhz` |
-| `model` | command `model/agreement.py`: block runs on the extracted core (couplings of the off gates and the copy at 9.53125 MHz, tracking and hold capacitance, turn-off instant, pedestal, leakage and buffer over 0.3 to 1.5 V, and the wakeup deck for the wake-up time), the fitted table, the model on the feedthrough stimulus and the 1.09375 MHz record, and the feedthrough deck on transistors | `feedthrough_model_db`, `feedthrough_transistor_db`, `feedthrough_error_db`, `sfdr_model_dbc`, and the main parameters |
+| `model` | command `model/agreement.py`: block runs on the extracted core (couplings of the off gates and the copy at 9.53125 MHz, tracking and hold capacitance, turn-off instant, pedestal, leakage and buffer over 0.3 to 1.5 V, and a wake-up on a DC input), the fitted table, the model on the feedthrough stimulus and the 1.09375 MHz record, and the feedthrough deck on transistors | `feedthrough_model_db`, `feedthrough_transistor_db`, `feedthrough_error_db`, `sfdr_model_dbc`, and the main parameters |
 | `step` | three whole circuits: in steps from 0.5 to 1.3 V in the middle of a hold and back 20 clocks later, beside circuits held at 1.3 V and at 0.5 V; 20 held samples each way | `step_error_up_mv`, `step_error_down_mv`, `step_error_mv` (larger magnitude), `step_settled` (0 when the error is still above half an LSB within the last 5 of the 20 samples), `step_samples_to_half_lsb` (when settled) |
 | `powerdown` | whole circuit awake for 4 clocks, then pd high with clk running and the 1.09375 MHz input on, ibias fed from a supply of its own; avdd current averaged over the whole clocks from 0.5 us after pd rises | `powerdown_ua`, `powerdown_out_mv`, `powerdown_phi_v`, `powerdown_ibias_shift_mv` |
 | `wakeup` | two whole circuits on one 1.09375 MHz source, one starting from its operating point in power-down with pd falling at 100.5 ns, one that never slept; held samples to 3.6 us | `wakeup_us` (pd falling to the first held sample from which every later one is within half an LSB of the other circuit), `wakeup_samples`, `wakeup_last_error_mv` |
@@ -249,9 +250,11 @@ turns off at the fitted instant after the falling clk edge and adds the pedestal
 hold, v = v_held + k_s (in - in_held) + k_c (inb - inb_held) - I_leak t / Ch, where inb is the
 copy -g in(t - tau) about its own level, and out is the buffer's transfer of v. Every parameter
 is read at time 0 from a table that `model/fit.py` writes at one corner (`parameters.txt` in the
-model bench's run folder), from block runs and, for the wake-up time t_wake, from the wake-up
-bench's deck on the whole circuit; nothing is typed in. The model bench prints t_wake as
-`model_t_wake_us`.
+model bench's run folder), from block runs; nothing is typed in. The wake-up time t_wake comes
+from `model/wake.sp`, one whole circuit waking on a DC input of 0.9 V, against the mean of its
+own last 10 held samples, which costs less than half of the wakeup bench. It can read longer
+than the wakeup row (1.05 against 0.55 us at ff on the extracted core), never shorter in the
+runs so far. The model bench prints it as `model_t_wake_us`.
 
 pd is read once a step. While it is high the gate is off whatever clk does, the held value is
 lost and out is clamped to avss. An unknown or undriven pd (x or z) is taken as power-down. After
