@@ -33,56 +33,68 @@ couplings of 1.57 fF a gate.
 
 | Figure | Limit | tt_3v3_25 | ss_3v0_m40 | ff_3v6_125 | Bench | Schematic (tt/ss/ff) |
 |---|---|---|---|---|---|---|
-| feedthrough at hold, 9.53125 MHz (dB) | -60 or less | -83.2 | -70.2 | -66.7 | feedthrough | -87.4 / -75.2 / -73.2 |
-| feedthrough, worst of 30 mismatch samples (dB) | -52 or less | -80.7 | | | feedthrough | -83.9 |
-| feedthrough at out (dB) | | -83.2 | -70.3 | -66.8 | feedthrough | -87.2 / -75.3 / -73.6 |
-| feedthrough, .ac in hold, hold node at its transient level (dB) | | -80.9 | -69.0 | -67.8 | feedthrough | -84.5 / -74.7 / -74.3 |
+| feedthrough at hold, 9.53125 MHz (dB) | -60 or less | -82.0 | -70.0 | -66.8 | feedthrough | -87.4 / -75.2 / -73.2 |
+| feedthrough, worst of 30 mismatch samples (dB) | -52 or less | -78.0 | | | feedthrough | -83.9 |
+| feedthrough at out (dB) | | -79.8 | -69.6 | -67.0 | feedthrough | -87.2 / -75.3 / -73.6 |
+| feedthrough, .ac in hold, hold node at its transient level (dB) | | -79.8 | -68.8 | -67.8 | feedthrough | -84.5 / -74.7 / -74.3 |
 | copy gain, inb against in (dB) | | +0.15 | +1.14 | -1.28 | feedthrough | +0.15 / +1.13 / -1.28 |
-| copy phase error (degrees) | | -1.41 | +0.34 | -3.14 | feedthrough | -1.37 / +0.38 / -3.08 |
+| copy phase error (degrees) | | -1.42 | +0.33 | -3.15 | feedthrough | -1.37 / +0.38 / -3.08 |
 | feedthrough, cancelling input on mid-rail (dB) | | -51.4 | -52.2 | -50.5 | feedthrough_reference | -57.2 / -58.1 / -56.3 |
-| feedthrough null case, DC input (dB) | -80 or less | -146.5 | -153.3 | -139.5 | feedthrough_reference | -112.9 / -120.2 / -105.9 |
-| SFDR at 1.09375 MHz (dBc) | 58 or more | 75.2 | 61.6 | 69.1 | sim | 77.7 / 65.2 / 64.5 |
-| SFDR at 1.09375 MHz, ff, 125 C, 3.0 V (dBc) | 58 or more | | | 75.9 | sim | 72.0 |
+| feedthrough null case, DC input (dB) | -80 or less | -135.5 | -141.2 | -129.6 | feedthrough_reference | -112.9 / -120.2 / -105.9 |
+| SFDR at 1.09375 MHz (dBc) | 58 or more | 76.6 | 62.2 | 68.8 | sim | 77.7 / 65.2 / 64.5 |
+| SFDR at 1.09375 MHz, ff, 125 C, 3.0 V (dBc) | 58 or more | | | 76.2 | sim | 72.0 |
 | largest spur at 1.09375 MHz (bin of 64) | | 14 | 14 | 14 | sim | 1 at tt, 14 at ff |
-| SFDR at 9.53125 MHz (dBc) | 58 or more, stretch | 64.7 | 57.9 | 67.9 | sim_9m5 | 67.6 / 60.7 / 65.5 |
-| supply current (mA) | 2.5 or less at tt | 1.40 | 1.36 | 1.46 | sim | 1.27 / 1.22 / 1.33 |
+| SFDR at 9.53125 MHz (dBc) | 58 or more, stretch | 65.0 | 58.1 | 68.3 | sim_9m5 | 67.6 / 60.7 / 65.5 |
+| supply current (mA) | 2.5 or less at tt | 1.43 | 1.39 | 1.49 | sim | 1.27 / 1.22 / 1.33 |
 | phi fall time at the sampling gate (ns) | | 0.033 | 0.029 | 0.041 | sim | 0.034 / 0.031 / 0.041 |
-| phib rise less phi fall (ps) | | 9 | 7 | 17 | sim | 4 / 2 / 11 |
-| model feedthrough, 9.53125 MHz (dB) | -60 or less (project) | -83.3 | -70.3 | -66.7 | model | |
-| model feedthrough against the transistors (dB) | 3 or less | 0.03 | 0.02 | 0.02 | model | |
-| model SFDR at 1.09375 MHz (dBc) | | 73.8 | 61.0 | 69.0 | model | |
-| droop at 125 C, larger of 0.5 V and 1.3 V (uV/ns) | 10 or less | 7.03 | 7.62 | 6.45 | droop | 2.03 / 2.26 / 2.06 |
+| phib rise less phi fall (ps) | | 10 | 8 | 17 | sim | 4 / 2 / 11 |
+| model feedthrough, 9.53125 MHz (dB) | -60 or less (project) | -82.0 | -70.0 | -66.8 | model | |
+| model feedthrough against the transistors (dB) | 3 or less | 0.05 | 0.02 | 0.01 | model | |
+| model SFDR at 1.09375 MHz (dBc) | | 74.0 | 60.9 | 69.1 | model | |
+| droop at 125 C, larger of 0.5 V and 1.3 V (uV/ns) | 10 or less | 7.05 | 7.56 | 6.53 | droop | 2.03 / 2.26 / 2.06 |
 | droop null case (uV/ns) | 20 dB below 10 | 3e-11 | 3e-11 | 3e-11 | droop | 3e-11 |
-| track bandwidth, source to out (MHz) | 150 or more | 255 | 262 | 238 | bandwidth | 301 / 305 / 288 |
-| track bandwidth of the core alone (MHz) | 150 or more | 251 | 260 | 234 | bandwidth of wurch_core | |
-| first held sample after a full-scale step, either way (mV) | 0.2 or less (project) | 0.123 | 0.120 | 0.139 | step | |
+| track bandwidth, source to out (MHz) | 150 or more | 258 | 267 | 241 | bandwidth | 301 / 305 / 288 |
+| track bandwidth of the core alone (MHz) | 150 or more | 255 | 263 | 238 | bandwidth of wurch_core | |
+| first held sample after a full-scale step, either way (mV) | 0.2 or less (project) | 0.116 | 0.114 | 0.130 | step | |
 | held samples until within half an LSB after the step | | 1 | 1 | 1 | step | |
-| supply ripple at out in hold, 10 mV at 9.53125 MHz (dB) | -40 or less, stretch (project) | -33.9 | -34.4 | -32.9 | supply_rejection | |
-| supply ripple on the hold node in hold (dB) | | -37.8 | -38.6 | -36.8 | supply_rejection | |
-| supply ripple at out in track (dB) | | -40.3 | -40.6 | -39.4 | supply_rejection | |
+| supply ripple at out in hold, 10 mV at 9.53125 MHz (dB) | -40 or less, stretch (project) | -32.5 | -33.1 | -31.3 | supply_rejection | |
+| supply ripple on the hold node in hold (dB) | | -37.3 | -38.2 | -36.1 | supply_rejection | |
+| supply ripple at out in track (dB) | | -38.0 | -38.3 | -37.1 | supply_rejection | |
+| avdd current with pd high, clk running (uA) | 1 or less (project) | 0.031 | 0.024 | 0.096 | powerdown | |
+| ibias level in power-down against awake (mV) | | +0.012 | +0.003 | +0.022 | powerdown | |
+| wake-up, pd falling to held samples within half an LSB (us) | 2 or less (project) | 0.60 | 0.70 | 0.55 | wakeup | |
+| model wake-up time, DC input (us) | | 0.60 | 0.70 | 1.05 | model | |
 
 The tone's bin is 7, so bin 14 is the second harmonic, which is the largest spur at every
 corner. The schematic column was read at reltol 1e-4. The sim benches now run at reltol 2e-5,
 where SFDR on the extracted core agrees with a run at 5e-5 within 0.6 dB (design notes, "SFDR
 tolerance on the extracted core"). The stretch rows of the specification are feedthrough of
--66 dB, met at every corner, and SFDR of 64 dBc, missed at ss (61.6 dBc) after four recorded
-attempts (design notes, "Second harmonic at ss", and `signoff/pending`). The project's stretch
-rows are missed too: SFDR at 9.53125 MHz at ss (57.9 dBc, where the first-version buffer read
-58.4 dBc), and supply ripple at out at every corner, 3.5 to 4 dB better than the -29.4 to
--31.2 dB of the first-version buffer but short of -40 dB. Both are listed in `signoff/pending`.
+-66 dB, met at every corner, and SFDR of 64 dBc, missed at ss (62.2 dBc) after four recorded
+attempts (design notes, "Second harmonic at ss", and `signoff/pending`). Of the project's
+stretch rows, SFDR at 9.53125 MHz is met at every corner, by 0.06 dB at ss, and supply ripple at
+out is missed at every corner (-31.3 to -33.1 dB against -40 dB, listed in `signoff/pending`).
 
-The buffer's cascode gate now has a leg of its own (design notes, "Buffer without memory"), so a
+The buffer's cascode gate has a leg of its own (design notes, "Buffer without memory"), so a
 full-scale step no longer leaves the next held sample 7.7 mV off, and the sim benches settle for
 20 clocks in place of 100. A sim run at tt on the first deck length (228 clocks, core
-extracted) reads 75.215 dBc from samples 100 to 227 and 75.217 dBc from samples 20 to 147, and
-67.110 and 67.081 dBc at 3.0 V. Droop at 125 C rose from 3.9 to 4.6 uV/ns to 6.5 to 7.6 uV/ns,
-mostly the cascode gate's recovery from the pedestal inside the droop window, and the supply
-current by the leg's 120 uA. The model rows come
-from the model bench, which fits the real-number model at each corner from its own block runs
-on the extracted core and runs the feedthrough deck on the transistors beside it.
-Droop is judged at 125 C at every corner, so its columns are tt, ss and ff transistors at
+extracted) read 75.215 dBc from samples 100 to 227 and 75.217 dBc from samples 20 to 147, and
+67.110 and 67.081 dBc at 3.0 V, before power-down was added. Droop at 125 C rose from 3.9 to
+4.6 uV/ns to 6.5 to 7.6 uV/ns with the cascode leg, mostly the cascode gate's recovery from the
+pedestal inside the droop window.
+
+With power-down (design notes, "Power-down", "Filter bypass after wake-up" and "Wake-up
+budget"), the source's filter is fed from a leg of 40 uA in place of 20 uA and the bias has
+no filter of its own, which adds 30 uA of supply current. Power-down leaves 0.024 to 0.096 uA on
+avdd, and held samples are good to half an LSB 0.55 to 0.70 us after pd falls. Supply ripple at
+out lost 1.4 to 1.6 dB with the change, and the worst mismatch sample of the feedthrough row moved
+from -80.7 to -78.0 dB.
+
+The model rows come from the model bench, which fits the real-number model at each corner from
+its own block runs on the extracted core and runs the feedthrough deck on the transistors beside
+it. Droop is judged at 125 C at every corner, so its columns are tt, ss and ff transistors at
 125 C. Hold falls at both input levels. The copy chain keeps every device at least 0.13 V
-above its Vdsat over the input range at the eight extremes (`runs/headroom.txt`).
+above its Vdsat over the input range at the eight extremes (`runs/headroom.txt`, which was not
+rerun for power-down).
 
 ## Layout
 
@@ -211,19 +223,25 @@ with `--schematic` has no coupling onto hold at all and says nothing about feedt
 runs them.
 
 The CPU time of each bench at tt_3v3_25 on the extracted core, one ngspice thread a run, was
-measured with `/usr/bin/time signoff sim signoff/wurch.toml BENCH --corner tt_3v3_25 --samples 0`
-on this landing, all benches started together on 8 cores:
+measured with `/usr/bin/time signoff sim signoff/wurch.toml BENCH --corner tt_3v3_25 --samples 0`,
+all benches started together on 8 cores, before power-down was added. The powerdown and wakeup
+benches were timed the same way on the power-down circuit, and the model's wake-up deck
+(`model/wake.sp`) as one `signoff sim` of it at the three corners together (338 s). The other
+benches were not timed again on the power-down circuit, which has 190 MOS in the core in place
+of 166:
 
 | Bench | CPU time at tt | Runs in one `signoff run` |
 |---|---|---|
 | sim | 834 s for its two points (3.3 V and 3.0 V), about 7 min each | 4 |
 | sim_9m5 | 371 s | 3 |
-| model | 327 s | 3, and 3 more for the fault copy_pair_swapped_in_model |
+| wakeup | 416 s | 3 |
+| model | 327 s, and about 113 s more for its wake-up deck | 3, and 3 more for the fault copy_pair_swapped_in_model |
 | step | 184 s | 3, and 3 more for the fault cascode_on_filter |
 | feedthrough_reference | 118 s | 3 |
 | feedthrough | 59 s | 33 (30 mismatch samples), and 6 more for two faults |
 | supply_rejection | 32 s | 3 |
 | droop | 29 s | 3 |
+| powerdown | 27 s | 3, and 3 more for the fault leg_on_in_power_down |
 | bandwidth | 4 s | 3, and 3 for the core |
 
 ss is the slowest corner. One `signoff run signoff/wurch.toml` in this tree, faults included,
@@ -232,14 +250,22 @@ signoff/wurch_core.toml` takes about 15 s.
 
 ## Continuous integration
 
-`.ci/run` was run on a clean clone of this tree's sign-off commit (44695ed) with an empty HOME on
-8 cores. It exited 0 after 61.7 minutes of wall time and 266 CPU minutes, with SIGNOFF PASS on
-both configurations and all six planted faults caught. The aim of 30 minutes is missed. Of the
-61.7 minutes, `signoff run signoff/wurch.toml` took 30.6 for its rows and 30.1 for its faults,
-and the fault copy_pair_swapped_in_model set the second figure alone, because its rerun of the
-model bench runs the three corners one after another (10.4 to 10.8 minutes each). The sim run at
-ss_3v0_m40 took 15.0 minutes of wall time with every other run sharing the machine, the longest
-of the rows.
+`.ci/run` was run on a clean clone with an empty HOME on 8 cores. Two runs are recorded.
+
+| Commit | Wall time | CPU time | Result |
+|---|---|---|---|
+| 44695ed (buffer without memory) | 61.7 min | 266 min | exit 0, SIGNOFF PASS on both configurations, 6 of 6 planted faults caught |
+| e7a6624 (power-down) | 83.9 min | 374 min | exit 0, SIGNOFF PASS on both configurations, 7 of 7 planted faults caught |
+
+The aim of 30 minutes is missed. In the second run `signoff run signoff/wurch.toml` took
+40.4 minutes for its rows and 42.4 for its faults. The fault copy_pair_swapped_in_model reran
+the model bench at the three corners one after another, which took about 45 minutes. A model
+sweep shared the machine for about 30 minutes of the rows, at low priority, and 5 of the
+faults. The sim run at ss_3v0_m40 took
+19 minutes of wall time. A run of the power-down commit before it (ff4c098) failed on signoff's
+30-minute limit for one run, at the sim run at ss and the model bench, while `make characterise`
+and other runs shared the machine. The model bench's wake-up deck was then cut to one circuit
+on a DC input.
 
 ## Model
 
@@ -288,7 +314,11 @@ reads as 0, and the testbench's x and z steps test power-down in Icarus only. Th
 runs it in Icarus.
 
 Records too long for transistors come from the model: `make model` writes SFDR over amplitude
-and frequency on 1,024 samples into `runs/model_sweep.csv`, which says so in its header.
+and frequency on 1,024 samples into `runs/model_sweep.csv`, which says so in its header. The
+file in this tree was made on the model fitted to the first-version buffer, and was not made
+again after the buffer without memory and power-down. A rerun on this landing's tables was
+stopped because each point took 37 to 41 s of Icarus with the CI sharing the machine, against
+about 10 s before pd was added to the model, which has not been looked into yet.
 The model is the project's only SystemVerilog and is not synthesised; WURCH has no digital
 logic of its own, so no OpenROAD flow runs. `model/what_if.py` shows which column of a fitted table sets the harmonics, and refits the
 model on an edit of the extracted core before any redrawing.
