@@ -14,11 +14,13 @@ SETTLE = 500e-9
 PERIOD = 50e-9
 
 
-def pd_rise(t, pd):
-    rises = meas.rising_edges(t, pd)
-    if rises.size != 1 or meas.falling_edges(t, pd).size:
-        raise MeasurementError("pd must rise exactly once and never fall")
-    return float(rises[0])
+def pd_edge(t, pd, rising):
+    """Time of the one edge of pd, which must move exactly once."""
+    wanted, other = (meas.rising_edges, meas.falling_edges) if rising else (meas.falling_edges, meas.rising_edges)
+    edges = wanted(t, pd)
+    if edges.size != 1 or other(t, pd).size:
+        raise MeasurementError(f"pd must {'rise' if rising else 'fall'} exactly once and never move back")
+    return float(edges[0])
 
 
 def mean(t, v, start, stop):
@@ -30,7 +32,7 @@ def mean(t, v, start, stop):
 
 
 def powerdown_figures(t, supply_current, pd, out, ibias, phi):
-    instant = pd_rise(t, pd)
+    instant = pd_edge(t, pd, rising=True)
     clocks = int((t[-1] - instant - SETTLE) // PERIOD)
     if clocks < 4:
         raise MeasurementError(f"only {clocks} whole clocks after the settling time, fewer than 4")

@@ -26,7 +26,7 @@ xcf7 gate avdd sky130_fd_pr__cap_mim_m3_1 w=21 l=21
 xcf8 gate avdd sky130_fd_pr__cap_mim_m3_1 w=21 l=21
 xcf9 gate avdd sky130_fd_pr__cap_mim_m3_1 w=21 l=21
 
-* cascoded source, 2.5 times the reference leg
+* cascoded source, 7.5 times the reference leg
 xsrc mid gate avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=150 l=1 nf=5 ad=26.1 as=26.1 pd=181.74 ps=181.74 $ 7.5 times xref, at in 1.3 V (ss, 3.0 V, -40 C, out 2.64 V) vsd 0.20 V against vdsat 0.23 V, the edge of triode
 xsrcc out icascode mid avdd sky130_fd_pr__pfet_g5v0d10v5 w=600 l=0.5 nf=20 ad=95.7 as=87 pd=666.38 ps=605.8 $ 7.5 times xrefc, saturated there, vsd 0.16 V against vdsat 0.09 V and vsg 62 mV above threshold
 
