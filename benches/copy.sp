@@ -1,8 +1,4 @@
 copy chain gain and phase
-.include cells/wurch_bias.spice
-.include cells/wurch_invert.spice
-.include cells/wurch_condition_p.spice
-.include cells/wurch_condition_n.spice
 
 * supplies
 vdd avdd 0 {vdd}
@@ -21,10 +17,7 @@ rsource source in 50
 vcm vcm 0 0.9
 
 * chain
-xbias avdd 0 0 ibias ibuf icascode invert_bias cascode_in cascode_ref condition_pbias condition_nbias wurch_bias
-xinvert avdd 0 in vcm invert_bias cascode_in cascode_ref invert_p invert_n wurch_invert
-xfirst avdd 0 invert_p invert_n condition_pbias first_p first_n wurch_condition_p
-xsecond avdd 0 first_p first_n condition_nbias inbt inb wurch_condition_n
+xchain avdd 0 0 in vcm ibias ibuf icascode inbt inb wurch_chain
 
 * cancelling and dummy gates with their wiring
 cinb inb 0 150f
@@ -32,7 +25,7 @@ cinbt inbt 0 150f
 
 .control
 set num_threads=1
-save in inb inbt first_p xfirst.drain_n xsecond.drain_n vdd#branch vbuffer#branch
+save in inb inbt xchain.condition1_p xchain.xcondition1.drain_n xchain.xcondition2.drain_n vdd#branch vbuffer#branch
 
 op
 let inb_dc_v = v(inb)
@@ -47,8 +40,8 @@ let copy_gain_db = db(ratio)
 let phase = cph(ratio)*180/pi - 180
 let copy_phase_deg = phase - 360*floor((phase + 180)/360)
 let copy_delay_ns = -copy_phase_deg/360/9.53125e6*1e9
-let follower_gain_p = mag(v(first_p)/v(xfirst.drain_n))
-let follower_gain_n = mag(v(inbt)/v(xsecond.drain_n))
+let follower_gain_p = mag(v(xchain.condition1_p)/v(xchain.xcondition1.drain_n))
+let follower_gain_n = mag(v(inbt)/v(xchain.xcondition2.drain_n))
 let ibuf_ripple_na = mag(i(vbuffer)/v(in))*0.4*1e9
 print copy_gain_db copy_phase_deg copy_delay_ns follower_gain_p follower_gain_n ibuf_ripple_na
 

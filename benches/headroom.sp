@@ -1,8 +1,4 @@
 copy chain headroom over the input range
-.include cells/wurch_bias.spice
-.include cells/wurch_invert.spice
-.include cells/wurch_condition_p.spice
-.include cells/wurch_condition_n.spice
 
 * supplies, reference and buffer legs
 vdd avdd 0 {vdd}
@@ -18,10 +14,7 @@ rsource source in 50
 vcm vcm 0 0.9
 
 * chain
-xbias avdd 0 0 ibias ibuf icascode invert_bias cascode_in cascode_ref condition_pbias condition_nbias wurch_bias
-xinvert avdd 0 in vcm invert_bias cascode_in cascode_ref invert_p invert_n wurch_invert
-xfirst avdd 0 invert_p invert_n condition_pbias first_p first_n wurch_condition_p
-xsecond avdd 0 first_p first_n condition_nbias inbt inb wurch_condition_n
+xchain avdd 0 0 in vcm ibias ibuf icascode inbt inb wurch_chain
 cinb inb 0 150f
 cinbt inbt 0 150f
 
@@ -29,8 +22,8 @@ cinbt inbt 0 150f
 set num_threads=1
 
 * every transistor of the chain; one left off these lists goes unchecked
-set nmos = ( xbias.xreference xbias.xinvert_sink xbias.xcascode_in_sink xbias.xcascode_ref_sink xbias.xcondition_sink xbias.xcondition_ndiode xbias.xbuffer_a xbias.xbuffer_b xbias.xcascode_sink xsecond.xtail_p xsecond.xtail_n xsecond.xpair_p xsecond.xpair_n xsecond.xfollower_p xsecond.xfollower_n xsecond.xsink_p xsecond.xsink_n )
-set pmos = ( xbias.xinvert_diode xbias.xcascode_in_diode xbias.xcascode_ref_diode xbias.xcondition_diode xbias.xcondition_copy xinvert.xtail_in xinvert.xtail_ref xinvert.xcascode_in xinvert.xcascode_ref xinvert.xpair_in xinvert.xpair_ref xfirst.xtail_p xfirst.xtail_n xfirst.xpair_p xfirst.xpair_n xfirst.xfollower_p xfirst.xfollower_n xfirst.xsource_p xfirst.xsource_n )
+set nmos = ( xchain.xgm.xline xchain.xgm.xmirror xchain.xgm.xmirror_cascode xchain.xgm.xlow_line xchain.xgm.xpstack_sink xchain.xgm.xnstack_top xchain.xgm.xnstack_bottom xchain.xbias.xreference xchain.xbias.xcascode_in_sink xchain.xbias.xcascode_ref_sink xchain.xbias.xcondition_sink xchain.xbias.xinvert_sink xchain.xbias.xcondition_ndiode xchain.xbias.xcondition_tail_sink xchain.xbias.xinvert_comp_pull xchain.xbias.xcondition_comp_pull xchain.xbias.xcondition_ntail_diode xchain.xbias.xcondition_give_sink xchain.xbias.xcondition_ncomp_take xchain.xbias.xcondition_ncomp_diode xchain.xbias.xsink_cascode_top xchain.xbias.xsink_cascode_bottom xchain.xbias.xcomp_cascode_sink xchain.xbias.xbuffer_sink xchain.xbias.xcascode_sink xchain.xinvert.xtake_n xchain.xinvert.xtake_p xchain.xcondition1.xtake_p xchain.xcondition1.xtake_n xchain.xcondition2.xtail_p xchain.xcondition2.xtail_n xchain.xcondition2.xpair_p xchain.xcondition2.xpair_n xchain.xcondition2.xmake_p xchain.xcondition2.xmake_cascode_p xchain.xcondition2.xmake_n xchain.xcondition2.xmake_cascode_n xchain.xcondition2.xfollower_p xchain.xcondition2.xfollower_n xchain.xcondition2.xsink_p xchain.xcondition2.xsink_n )
+set pmos = ( xchain.xgm.xdiode xchain.xgm.xwide xchain.xgm.xwide_cascode xchain.xgm.xlow_source xchain.xgm.xpstack_top xchain.xgm.xpstack_bottom xchain.xgm.xnstack_source xchain.xbias.xinvert_diode xchain.xbias.xcascode_in_diode xchain.xbias.xcascode_ref_diode xchain.xbias.xcondition_diode xchain.xbias.xcondition_copy xchain.xbias.xcondition_tail_diode xchain.xbias.xinvert_comp_take xchain.xbias.xinvert_comp_diode xchain.xbias.xcondition_comp_take xchain.xbias.xcondition_comp_diode xchain.xbias.xcondition_ntail_source xchain.xbias.xcondition_give_diode xchain.xbias.xcondition_ncomp_give xchain.xbias.xsink_cascode_source xchain.xbias.xcomp_cascode_top xchain.xbias.xcomp_cascode_bottom xchain.xinvert.xtail_in xchain.xinvert.xcascode_in xchain.xinvert.xtail_ref xchain.xinvert.xcascode_ref xchain.xinvert.xpair_in xchain.xinvert.xpair_ref xchain.xinvert.xmake_n xchain.xinvert.xmake_cascode_n xchain.xinvert.xmake_p xchain.xinvert.xmake_cascode_p xchain.xcondition1.xtail_p xchain.xcondition1.xtail_n xchain.xcondition1.xpair_p xchain.xcondition1.xpair_n xchain.xcondition1.xmake_p xchain.xcondition1.xmake_cascode_p xchain.xcondition1.xmake_n xchain.xcondition1.xmake_cascode_n xchain.xcondition1.xfollower_p xchain.xcondition1.xfollower_n xchain.xcondition1.xsource_p xchain.xcondition1.xsource_n xchain.xcondition2.xgive_p xchain.xcondition2.xgive_n )
 
 * device quantities must be saved before the sweep
 save inb inbt

@@ -1,14 +1,14 @@
-.subckt wurch_condition_p avdd avss inp inn condition_pbias outp outn
+.subckt wurch_condition_p avdd avss inp inn gm_low condition_tail condition_comp comp_cascode condition_pbias outp outn
 
 * tails
-xtail_p source_p condition_pbias avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=95 l=1 nf=5 ad=16.53 as=16.53 pd=115.74 ps=115.74 $ 95 uA
-xtail_n source_n condition_pbias avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=95 l=1 nf=5 ad=16.53 as=16.53 pd=115.74 ps=115.74 $ matches tail_p
+xtail_p source_p condition_tail avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=95 l=1 nf=5 ad=16.53 as=16.53 pd=115.74 ps=115.74 $ 77.5 uA at tt from the constant-gm line
+xtail_n source_n condition_tail avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=95 l=1 nf=5 ad=16.53 as=16.53 pd=115.74 ps=115.74 $ matches tail_p
 
 * pair, each device in its own well
-xpair_p drain_p inp source_p source_p sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 nf=4 ad=14.5 as=21.75 pd=101.16 ps=151.74 $ gm x rs of 16, light load on the invert stage
-xpair_n drain_n inn source_n source_n sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 nf=4 ad=14.5 as=21.75 pd=101.16 ps=151.74 $ matches pair_p
+xpair_p drain_p inp source_p source_p sky130_fd_pr__pfet_g5v0d10v5 w=140 l=0.5 nf=4 ad=20.3 as=30.45 pd=141.16 ps=211.74 $ density of the constant-gm diode
+xpair_n drain_n inn source_n source_n sky130_fd_pr__pfet_g5v0d10v5 w=140 l=0.5 nf=4 ad=20.3 as=30.45 pd=141.16 ps=211.74 $ matches pair_p
 
-* degeneration, 13 units
+* degeneration, 14 units
 xdegeneration1 source_p degeneration1 avss sky130_fd_pr__res_high_po w=1.41 l=3.3
 xdegeneration2 degeneration1 degeneration2 avss sky130_fd_pr__res_high_po w=1.41 l=3.3
 xdegeneration3 degeneration2 degeneration3 avss sky130_fd_pr__res_high_po w=1.41 l=3.3
@@ -21,8 +21,9 @@ xdegeneration9 degeneration8 degeneration9 avss sky130_fd_pr__res_high_po w=1.41
 xdegeneration10 degeneration9 degeneration10 avss sky130_fd_pr__res_high_po w=1.41 l=3.3
 xdegeneration11 degeneration10 degeneration11 avss sky130_fd_pr__res_high_po w=1.41 l=3.3
 xdegeneration12 degeneration11 degeneration12 avss sky130_fd_pr__res_high_po w=1.41 l=3.3
-xdegeneration13 degeneration12 source_n avss sky130_fd_pr__res_high_po w=1.41 l=3.3
-xdegeneration_c source_p source_n sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 33 fF lead
+xdegeneration13 degeneration12 degeneration13 avss sky130_fd_pr__res_high_po w=1.41 l=3.3
+xdegeneration14 degeneration13 source_n avss sky130_fd_pr__res_high_po w=1.41 l=3.3
+xdegeneration_c source_p source_n sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ 71 fF lead
 
 * loads, 8 units each
 xload_p1 drain_p load_p1 avss sky130_fd_pr__res_high_po w=1.41 l=3.3
@@ -41,6 +42,14 @@ xload_n5 load_n4 load_n5 avss sky130_fd_pr__res_high_po w=1.41 l=3.3
 xload_n6 load_n5 load_n6 avss sky130_fd_pr__res_high_po w=1.41 l=3.3
 xload_n7 load_n6 load_n7 avss sky130_fd_pr__res_high_po w=1.41 l=3.3
 xload_n8 load_n7 avss avss sky130_fd_pr__res_high_po w=1.41 l=3.3
+
+* load make-up: a fifth of the tail back out, the rest of 95 uA in from ibias
+xtake_p drain_p gm_low avss avss sky130_fd_pr__nfet_g5v0d10v5 w=40.6 l=4 nf=2 ad=5.887 as=11.774 pd=41.18 ps=82.36 $ 15.5 uA
+xtake_n drain_n gm_low avss avss sky130_fd_pr__nfet_g5v0d10v5 w=40.6 l=4 nf=2 ad=5.887 as=11.774 pd=41.18 ps=82.36 $ matches take_p
+xmake_p make_p condition_comp avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 $ 33 uA at tt
+xmake_cascode_p drain_p comp_cascode make_p avdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 $ keeps the load node off the make-up's drain resistance
+xmake_n make_n condition_comp avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 $ matches make_p
+xmake_cascode_n drain_n comp_cascode make_n avdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 $ matches make_cascode_p
 
 * followers, each in its own well
 xfollower_p avss drain_n outp outp sky130_fd_pr__pfet_g5v0d10v5 w=80 l=1 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.74 $ long for a low gds

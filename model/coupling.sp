@@ -17,10 +17,7 @@ rclk_c clkdrv clk_c 200
 rvcm_c vcmsrc vcm_c 1k
 ibias_c avdd ibias_c 10u
 ribias_c avdd ibias_c 10meg
-xbias_c avdd 0 0 ibias_c ibuf_c icascode_c invert_bias_c cascode_in_c cascode_ref_c pbias_c nbias_c wurch_bias
-xinvert_c avdd 0 copy_c vcm_c invert_bias_c cascode_in_c cascode_ref_c invert_p_c invert_n_c wurch_invert
-xfirst_c avdd 0 invert_p_c invert_n_c pbias_c first_p_c first_n_c wurch_condition_p
-xsecond_c avdd 0 first_p_c first_n_c nbias_c inbt_c inb_c wurch_condition_n
+xchain_c avdd 0 0 copy_c vcm_c ibias_c ibuf_c icascode_c inbt_c inb_c wurch_chain
 xcore_c avdd 0 0 in_c inb_c inbt_c clk_c ibuf_c icascode_c out_c wurch_core
 xwires_c avdd 0 in_c inb_c inbt_c out_c wurch_wires
 xdac_c out_c 0 sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
@@ -32,10 +29,7 @@ rclk_s clkdrv clk_s 200
 rvcm_s vcmsrc vcm_s 1k
 ibias_s avdd ibias_s 10u
 ribias_s avdd ibias_s 10meg
-xbias_s avdd 0 0 ibias_s ibuf_s icascode_s invert_bias_s cascode_in_s cascode_ref_s pbias_s nbias_s wurch_bias
-xinvert_s avdd 0 copy_s vcm_s invert_bias_s cascode_in_s cascode_ref_s invert_p_s invert_n_s wurch_invert
-xfirst_s avdd 0 invert_p_s invert_n_s pbias_s first_p_s first_n_s wurch_condition_p
-xsecond_s avdd 0 first_p_s first_n_s nbias_s inbt_s inb_s wurch_condition_n
+xchain_s avdd 0 0 copy_s vcm_s ibias_s ibuf_s icascode_s inbt_s inb_s wurch_chain
 xcore_s avdd 0 0 in_s inb_s inbt_s clk_s ibuf_s icascode_s out_s wurch_core
 xwires_s avdd 0 in_s inb_s inbt_s out_s wurch_wires
 xdac_s out_s 0 sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
