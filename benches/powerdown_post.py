@@ -14,15 +14,6 @@ SETTLE = 500e-9
 PERIOD = 50e-9
 
 
-def pd_edge(t, pd, rising):
-    """Time of the one edge of pd, which must move exactly once."""
-    wanted, other = (meas.rising_edges, meas.falling_edges) if rising else (meas.falling_edges, meas.rising_edges)
-    edges = wanted(t, pd)
-    if edges.size != 1 or other(t, pd).size:
-        raise MeasurementError(f"pd must {'rise' if rising else 'fall'} exactly once and never move back")
-    return float(edges[0])
-
-
 def mean(t, v, start, stop):
     inside = (t >= start) & (t <= stop)
     if inside.sum() < 2:
@@ -32,7 +23,7 @@ def mean(t, v, start, stop):
 
 
 def powerdown_figures(t, supply_current, pd, out, ibias, phi):
-    instant = pd_edge(t, pd, rising=True)
+    instant = meas.single_edge(t, pd, rising=True, name="pd")
     clocks = int((t[-1] - instant - SETTLE) // PERIOD)
     if clocks < 4:
         raise MeasurementError(f"only {clocks} whole clocks after the settling time, fewer than 4")

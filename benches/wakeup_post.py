@@ -7,7 +7,6 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import meas
 from meas import MeasurementError
-from powerdown_post import pd_edge
 from step_post import HALF_LSB, settled_from
 
 # samples that must follow the wake-up point within the record
@@ -19,7 +18,7 @@ CLAMPED = 10e-3
 
 def wake_errors(t, clock, pd, slept, awake):
     """Times after pd falls and held samples of the circuit that slept less the one that never did."""
-    instant = pd_edge(t, pd, rising=False)
+    instant = meas.single_edge(t, pd, rising=False, name="pd")
     if abs(slept[0]) > CLAMPED:
         raise MeasurementError(f"out starts at {slept[0] * 1e3:.1f} mV in power-down, not clamped to avss")
     edges = meas.rising_edges(t, clock)

@@ -34,6 +34,15 @@ def falling_edges(t, clock):
     return rising_edges(t, -vector(clock, "clock"))
 
 
+def single_edge(t, signal, rising, name):
+    """Time of the one edge of a signal that must move exactly once, at its half swing."""
+    wanted, other = (rising_edges, falling_edges) if rising else (falling_edges, rising_edges)
+    edges = wanted(t, signal)
+    if edges.size != 1 or other(t, signal).size:
+        raise MeasurementError(f"{name} must {'rise' if rising else 'fall'} exactly once and never move back")
+    return float(edges[0])
+
+
 def held_samples(t, v, clock=None, *, edges=None, before=0.5e-9, skip=0, count=None):
     """v interpolated a time `before` each rising clock edge, after skipping `skip` edges."""
     t, v = trace(t, v, "v")

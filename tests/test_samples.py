@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from meas import MeasurementError, falling_edges, held_samples, read_wrdata, rising_edges
+from meas import MeasurementError, falling_edges, held_samples, read_wrdata, rising_edges, single_edge
 
 CASES = Path(__file__).parent / "cases"
 
@@ -29,6 +29,26 @@ def test_glitch_at_half_swing_counts_once():
     edges = rising_edges(t, glitched)
     assert edges.size == 4
     assert np.all((np.mod(edges, 50e-9) > 0.9e-9) & (np.mod(edges, 50e-9) < 1.3e-9))
+
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_single_edge_at_half_swing(rising):
+    t = np.arange(0, 100e-9, 0.1e-9)
+    step = np.interp(t, [0, 40e-9, 41e-9, 100e-9], [0.5, 0.5, 1.3, 1.3])
+    signal = step if rising else 1.8 - step
+    assert single_edge(t, signal, rising, "in") == pytest.approx(40.5e-9, abs=1e-15)
+    with pytest.raises(MeasurementError, match=f"in must {'fall' if rising else 'rise'} exactly once"):
+        single_edge(t, signal, not rising, "in")
+
+
+def test_single_edge_that_moves_back_fails():
+    t = np.arange(0, 100e-9, 0.1e-9)
+    pulse = np.interp(t, [0, 40e-9, 41e-9, 60e-9, 61e-9, 100e-9], [0, 0, 3.3, 3.3, 0, 0])
+    with pytest.raises(MeasurementError, match="pd must rise exactly once and never move back"):
+        single_edge(t, pulse, True, "pd")
+    with pytest.raises(MeasurementError, match="pd must rise exactly once"):
+        single_edge(t, np.where(np.mod(t, 20e-9) < 10e-9, 3.3, 0.0), True, "pd")
 
 
 def test_samples_before_rising_edge():
