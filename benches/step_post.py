@@ -39,6 +39,12 @@ def step_instants(t, source):
     return float(up[0]), float(down[0])
 
 
+def held_error(t, edges, stepped, reference, skip=0, count=None):
+    """Held samples of the stepped circuit less those of its reference at the given clock edges."""
+    held = [meas.held_samples(t, trace, edges=edges, skip=skip, count=count) for trace in (stepped, reference)]
+    return held[0] - held[1]
+
+
 def step_errors(t, clock, source, stepped, high, low, count=SAMPLES):
     """Held samples of the stepped circuit less the reference at the final level, after each step.
 
@@ -51,8 +57,7 @@ def step_errors(t, clock, source, stepped, high, low, count=SAMPLES):
     errors = []
     for instant, reference in ((up, high), (down, low)):
         later = edges[edges > instant]
-        held = [meas.held_samples(t, trace, edges=later, skip=1, count=count) for trace in (stepped, reference)]
-        errors.append(held[0] - held[1])
+        errors.append(held_error(t, later, stepped, reference, skip=1, count=count))
     return errors
 
 
