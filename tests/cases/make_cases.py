@@ -39,6 +39,19 @@ def held_record(periods, cycles, samples, hd3_dbc, constant=False):
     return ["time", "v(out)", "v(clk)"], rows
 
 
+def garbled(content, line, column):
+    lines = content.splitlines()
+    fields = lines[line].split()
+    fields[column] = fields[column].replace("e", "#", 1)
+    lines[line] = " " + "  ".join(fields)
+    return "\n".join(lines) + "\n"
+
+
+def dropped(content, column):
+    return "".join(" " + "  ".join(line.split()[:column] + line.split()[column + 1:]) + "\n"
+                   for line in content.splitlines())
+
+
 def small_record():
     return ["time", "v(out)", "v(clk)"], [(k * 1e-9, 0.9 + 0.01 * k, 0.0 if k < 3 else HIGH) for k in range(6)]
 
@@ -59,6 +72,36 @@ def damaged(row, column, field):
     return text(names, rows)
 
 
+def hold_step_record(up, down, up_before, down_before, step=87.5e-9, stop=102e-9, swapped=False):
+    # piecewise linear columns on their own knots, so that samples read between rows are exact;
+    # the errors hold only around the two sample instants (50 and 100 ns), and the stepped
+    # circuits track their new level once the clock rises at 100.5 ns
+    ns = 1e-9
+    clock = ([0, 25, 26, 50, 51, 75, 76, 100, 101, 110], [HIGH, HIGH, 0, 0, HIGH, HIGH, 0, 0, HIGH, HIGH])
+    rise = ([0, step / ns, step / ns + 1, 110], [0.5, 0.5, 1.3, 1.3])
+    fall = (rise[0], [1.8 - level for level in rise[1]])
+
+    def error(held, before, track):
+        return [0, 44, 45, 55, 56, step / ns, step / ns + 1.5, 100.5, 101, 110], \
+               [0, 0, before, before, 0, 0, held, held, track, track]
+
+    low = ([0, 110], [1.5525, 1.5526])
+    high = ([0, 110], [2.3854, 2.3852])
+    up_error = error(up, up_before, 0.8)
+    down_error = error(down, down_before, -0.8)
+    knots = sorted({knot for pair in (clock, rise, up_error, down_error) for knot in pair[0] if knot * ns <= stop} | {stop / ns})
+    t = np.array(knots) * ns
+
+    def column(pair):
+        return np.interp(t, np.array(pair[0]) * ns, pair[1])
+
+    sources = (column(fall), column(rise)) if swapped else (column(rise), column(fall))
+    columns = [t, column(clock), *sources,
+               column(low) + column(up_error), column(low), column(high) + column(down_error), column(high)]
+    names = ["time", "v(clk1)", "v(in1)", "v(in3)", "v(out1)", "v(out2)", "v(out3)", "v(out4)"]
+    return names, list(zip(*columns))
+
+
 def cases():
     names, rows = small_record()
     small = text(names, rows)
@@ -74,6 +117,14 @@ def cases():
         "garbled_row.txt": damaged(3, 1, "9.3000#0000000e-01"),
         "wrong_columns.txt": damaged(4, 2, None),
         "time_backwards.txt": damaged(3, 0, f"{1e-9:.12e}"),
+        "hold_step_up_larger.txt": text(*hold_step_record(0.31e-3, -0.12e-3, 2e-6, -4e-6)),
+        "hold_step_down_larger.txt": text(*hold_step_record(0.12e-3, -0.31e-3, -4e-6, 2e-6)),
+        "hold_step_signs_swapped.txt": text(*hold_step_record(-0.31e-3, 0.12e-3, 0.0, 0.0)),
+        "hold_step_directions_swapped.txt": text(*hold_step_record(0.31e-3, -0.12e-3, 0.0, 0.0, swapped=True)),
+        "hold_step_in_track.txt": text(*hold_step_record(0.31e-3, -0.12e-3, 0.0, 0.0, step=62.5e-9)),
+        "hold_step_short.txt": text(*hold_step_record(0.31e-3, -0.12e-3, 0.0, 0.0, stop=100.2e-9)),
+        "hold_step_garbled.txt": garbled(text(*hold_step_record(0.31e-3, -0.12e-3, 2e-6, -4e-6)), 9, 4),
+        "hold_step_no_reference.txt": dropped(text(*hold_step_record(0.31e-3, -0.12e-3, 2e-6, -4e-6)), 7),
     }
 
 
