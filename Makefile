@@ -30,7 +30,7 @@ headroom:
 
 # short benches at the crossings that the corners leave out, and tt with res and cap at both ends
 # Temperature is given at every point, or the droop row puts its own 125 C in its place.
-CROSSING_BENCHES := copy track droop bandwidth
+CROSSING_BENCHES := copy gm_startup track droop bandwidth
 CROSSINGS := \
 	ff_3v6_125:vdd=3.0:temp=125 ff_3v6_125:vdd=3.6:temp=-40 ff_3v6_125:vdd=3.0:temp=-40 \
 	ss_3v0_m40:vdd=3.6:temp=-40 ss_3v0_m40:vdd=3.0:temp=125 ss_3v0_m40:vdd=3.6:temp=125 \
@@ -42,6 +42,8 @@ crossings:
 	for rc in low high; do printf '\n[[corner]]\nname = "tt_rc_%s"\nprocess = "tt"\nvdd = 3.3\ntemp = 25\nres = "%s"\ncap = "%s"\n' \
 		$$rc $$rc $$rc >> build/crossings.toml; done
 	echo "# written by make crossings: each block's shortest bench once at each crossing, one ngspice thread a run" > runs/crossings.txt
+	signoff sim build/crossings.toml copy --corner tt_3v3_25,ss_3v0_m40,ff_3v6_125 -j 3 >> runs/crossings.txt 2>&1 \
+		|| echo "FAILED: copy at the corners" >> runs/crossings.txt
 	for point in $(CROSSINGS); do \
 		corner=$${point%%:*}; rest=$${point#*:}; vdd=$${rest%%:*}; temp=$${rest#*:}; \
 		for bench in $(CROSSING_BENCHES); do \
@@ -50,12 +52,14 @@ crossings:
 		done; done
 	cat runs/crossings.txt
 
-# datasheet benches that no sign-off row runs, each at its own corners on the extracted core
+# datasheet benches that no sign-off row runs, each at its own corners on the extracted core, and the
+# copy chain alone against temperature at each corner's process, supply and passives
 CHARACTERISE_BENCHES := transfer powerup noise ron_devices ibias feedthrough_sweep
 CHARACTERISE_CORNERS := tt_3v3_25,ss_3v0_m40,ff_3v6_125
 CHARACTERISE_RUNS := transfer:$(CHARACTERISE_CORNERS) \
 	powerup:$(CHARACTERISE_CORNERS) noise:$(CHARACTERISE_CORNERS) droop:$(CHARACTERISE_CORNERS):temp=-40,25,85,125 \
-	ron_devices:ss_3v0_m40,tt_3v3_25 ibias:$(CHARACTERISE_CORNERS) feedthrough_sweep:$(CHARACTERISE_CORNERS)
+	ron_devices:ss_3v0_m40,tt_3v3_25 ibias:$(CHARACTERISE_CORNERS) feedthrough_sweep:$(CHARACTERISE_CORNERS) \
+	copy:$(CHARACTERISE_CORNERS):temp=-40,0,25,50,85,125
 
 characterise: layout-gds
 	mkdir -p build runs

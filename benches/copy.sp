@@ -53,6 +53,9 @@ let phase = fourier11[2][1] - fourier12[2][1] - 180
 let copy_phase_tran_deg = phase - 360*floor((phase + 180)/360)
 meas tran chain_current avg vdd#branch from=315n to=420n
 let chain_idd_ma = -chain_current*1e3
-print copy_gain_tran_db copy_phase_tran_deg chain_idd_ma
+let gain = 10^(copy_gain_tran_db/20)
+let angle = copy_phase_tran_deg*pi/180
+let copy_depth_db = db(sqrt((1 - gain*cos(angle))^2 + (gain*sin(angle))^2))
+print copy_gain_tran_db copy_phase_tran_deg copy_depth_db chain_idd_ma
 .endc
 .end

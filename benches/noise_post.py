@@ -101,7 +101,7 @@ def main():
     # the clock drivers that are fully on in hold read negative thermal noise in the kit's
     # nfet_g5v0d10v5 model, so negative contributions are left out and their size printed
     positive, negative, count = split_negative(devices)
-    bias = sum(value for name, value in devices.items() if ".xbias." in name and value > 0)
+    bias = sum(value for name, value in devices.items() if (".xbias." in name or ".xgm." in name) and value > 0)
 
     sampled = ktc_v2(capacitance, temp_c)
     held = math.sqrt(sampled + positive)

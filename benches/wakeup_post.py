@@ -68,12 +68,20 @@ def main():
         for instant, error in zip(times, errors):
             table.write(f"{instant * 1e6:.4f} {error * 1e3:.5f}\n")
 
-    wake, samples = wake_time(times, errors)
-    print(f"wakeup_us = {wake * 1e6:.3f}")
-    print(f"wakeup_samples = {samples}")
-    print(f"wakeup_last_error_mv = {errors[-1] * 1e3:.4f}")
     print(f"wake_copy_db = {copy_db:.2f}")
     print(f"wake_copy_gain_db = {copy_gain_db:.3f}")
+    print(f"wakeup_last_error_mv = {errors[-1] * 1e3:.4f}")
+
+    # samples that never settle inside the record are a finding: wakeup_us is left out, so its row fails
+    try:
+        wake, samples = wake_time(times, errors)
+    except MeasurementError as error:
+        print(f"wakeup never settled: {error}", file=sys.stderr)
+        print("wakeup_settled = 0")
+        return
+    print("wakeup_settled = 1")
+    print(f"wakeup_us = {wake * 1e6:.3f}")
+    print(f"wakeup_samples = {samples}")
 
 
 if __name__ == "__main__":

@@ -9,6 +9,7 @@ from .fit import interval_weights, least_squares
 
 MINIMUM_POINTS = 8
 TONE_FLOOR = 1e-6
+DEPTH_FLOOR = 1e-9
 
 
 class Tone(NamedTuple):
@@ -57,3 +58,16 @@ def ratio_db(t, v_out, v_ref, frequency):
         raise MeasurementError("output fit is exactly zero, so the column is likely a dead node")
     return ToneRatio(db=20 * math.log10(output.amplitude / reference.amplitude),
                      phase=math.remainder(output.phase - reference.phase, 2 * math.pi))
+
+
+def cancellation_depth_db(copy):
+    """20 log10 |1 - g exp(-j phi)| for a copy whose ToneRatio to the input is -g exp(j phi).
+
+    The copy is meant to be inverted, so an exact copy leaves nothing and a copy that is not
+    inverted adds to the input."""
+    if not isinstance(copy, ToneRatio) or not (math.isfinite(copy.db) and math.isfinite(copy.phase)):
+        raise MeasurementError(f"copy must be a finite ToneRatio, got {copy!r}")
+    residual = abs(1 + 10 ** (copy.db / 20) * complex(math.cos(copy.phase), math.sin(copy.phase)))
+    if residual < DEPTH_FLOOR:
+        raise MeasurementError(f"the copy cancels to {residual:.3g}, below what a simulated chain can resolve")
+    return 20 * math.log10(residual)

@@ -60,3 +60,26 @@ def test_dense_steps_do_not_bias_the_fit():
     omega_t = 2 * np.pi * FREQUENCY * t
     v = 0.9 + 0.4 * np.cos(omega_t + 0.5) + 0.05 * np.cos(3 * omega_t + 1)
     assert 20 * math.log10(fit_tone(t, v, FREQUENCY).amplitude / 0.4) == pytest.approx(0, abs=0.02)
+
+
+def test_cancellation_depth():
+    from meas import ToneRatio, cancellation_depth_db
+    inverted = math.pi
+    assert cancellation_depth_db(ToneRatio(20 * math.log10(0.9), inverted)) == pytest.approx(-20, abs=1e-9)
+    assert cancellation_depth_db(ToneRatio(20 * math.log10(1.1), inverted)) == pytest.approx(-20, abs=1e-9)
+    lead = cancellation_depth_db(ToneRatio(0, inverted + 0.1))
+    lag = cancellation_depth_db(ToneRatio(0, inverted - 0.1))
+    assert lead == pytest.approx(20 * math.log10(2 * math.sin(0.05)), abs=1e-9)
+    assert lag == pytest.approx(lead, abs=1e-9)
+    assert cancellation_depth_db(ToneRatio(20 * math.log10(2), inverted)) == pytest.approx(0, abs=1e-9)
+    assert cancellation_depth_db(ToneRatio(0, 0)) == pytest.approx(20 * math.log10(2), abs=1e-9)
+
+
+def test_cancellation_depth_bad_input():
+    from meas import ToneRatio, cancellation_depth_db
+    with pytest.raises(MeasurementError):
+        cancellation_depth_db(ToneRatio(0, math.pi))
+    with pytest.raises(MeasurementError):
+        cancellation_depth_db(ToneRatio(float("nan"), math.pi))
+    with pytest.raises(MeasurementError):
+        cancellation_depth_db((0.0, math.pi))
