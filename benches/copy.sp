@@ -25,10 +25,17 @@ cinbt inbt 0 150f
 
 .control
 set num_threads=1
-save in inb inbt xchain.condition1_p xchain.xcondition1.drain_n xchain.xcondition2.drain_n vdd#branch vbuffer#branch
+save in inb inbt xchain.condition1_p xchain.xcondition1.drain_n xchain.xcondition2.drain_n vdd#branch vbuffer#branch @m.xchain.xinvert.xtail_in.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xchain.xinvert.xmake_n.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xchain.xinvert.xtake_n.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xchain.xcondition1.xtail_p.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xchain.xcondition1.xmake_p.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xchain.xcondition1.xtake_p.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xchain.xcondition2.xtail_p.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xchain.xcondition2.xmake_p.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xchain.xcondition2.xgive_p.msky130_fd_pr__pfet_g5v0d10v5[id]
 
 op
 let inb_dc_v = v(inb)
+
+* load currents, pair current plus make-up, each stage's inb side
+let invert_load_ua = (abs(@m.xchain.xinvert.xtail_in.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xchain.xinvert.xmake_n.msky130_fd_pr__pfet_g5v0d10v5[id]) - abs(@m.xchain.xinvert.xtake_n.msky130_fd_pr__nfet_g5v0d10v5[id]))*1e6
+let first_load_ua = (abs(@m.xchain.xcondition1.xtail_p.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xchain.xcondition1.xmake_p.msky130_fd_pr__pfet_g5v0d10v5[id]) - abs(@m.xchain.xcondition1.xtake_p.msky130_fd_pr__nfet_g5v0d10v5[id]))*1e6
+let second_load_ua = (abs(@m.xchain.xcondition2.xtail_p.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xchain.xcondition2.xmake_p.msky130_fd_pr__nfet_g5v0d10v5[id]) - abs(@m.xchain.xcondition2.xgive_p.msky130_fd_pr__pfet_g5v0d10v5[id]))*1e6
+let invert_tail_ua = abs(@m.xchain.xinvert.xtail_in.msky130_fd_pr__pfet_g5v0d10v5[id])*1e6
+print invert_load_ua first_load_ua second_load_ua invert_tail_ua
 let inbt_dc_v = v(inbt)
 let ibuf_ua = i(vbuffer)*1e6
 print inb_dc_v inbt_dc_v ibuf_ua

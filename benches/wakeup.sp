@@ -41,7 +41,7 @@ save v(clk1) v(pd1) v(out1) v(out2) v(x1.inb) v(x2.inb)
 
 * reltol 1e-5 with a 0.5 ns step limit, as in the step bench
 option reltol=1e-5 vntol=1e-7 abstol=1e-13
-tran 0.5n 3.6u
+tran 0.5n 2.6u
 wrdata wakeup.txt v(clk1) v(pd1) v(out1) v(out2) v(x1.inb) v(x2.inb)
 .endc
 .end

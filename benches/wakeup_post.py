@@ -16,8 +16,8 @@ CONFIRM = 10
 # out of the sleeping circuit at the start, above which it was not clamped
 CLAMPED = 10e-3
 
-# the woken copy is fitted from the wakeup row's limit after pd falls to the end of the record
-COPY_FROM = 2e-6
+# the woken copy is fitted from half the wakeup row's limit after pd falls to the end of the record
+COPY_FROM = 1e-6
 TONE = 1.09375e6
 
 

@@ -380,3 +380,67 @@ same benches on the extraction. The phi fall is 46.0 ps at ss, 3.0 V, 125 C and 
 elsewhere. A sim run at that crossing (``signoff sim signoff/wurch.toml sim --corner ss_3v0_m40
 --at vdd=3.0 --at temp=125``) gives 66.98 dBc and a fall of 46.3 ps, so the slower edge costs no
 row there and the case is not kept as a row.
+
+Copy gain that tracks the resistors
+-----------------------------------
+
+The copy's gain is the product of RL / (RS + 2 / gm) over three stages, and with tails mirrored
+from the constant ibias each gm x RS moved by about 25 % each way over the corners, so the copy
+gain read +1.14 dB at ss and -1.28 dB at ff. The tails of all three stages now come from a
+constant-gm cell (``wurch_gm``), a beta multiplier whose gm is set by eight units of the chain's
+own res_high_po resistor. Each stage's pair runs at the current density of the cell's diode, so
+its gm x RS is a ratio of device widths and unit counts.
+
+A constant gm alone moves every load's drop with the cell's current, which spans 0.73 to 1.46
+times its tt value over the corners and crossings. Each load node therefore gets a make-up
+current that returns the load to its ibias current. In the PMOS stages a fifth of the tail
+current is taken back out through an NMOS on the load node, and a cascoded PMOS puts back the
+load's ibias current less four fifths of the tail, from a line that subtracts the two in the
+bias. In the NMOS stage half of the tail current comes in at the top through a long PMOS, and a
+cascoded NMOS takes out the load's ibias current less half the tail. Over the corners and the
+crossings the loads carry 78 to 87 uA (invert), 91 to 100 uA (first conditioning stage) and 92 to
+101 uA (second), against 83, 95 and 95 uA at tt before (``invert_load_ua``, ``first_load_ua`` and
+``second_load_ua`` of the copy bench in ``make crossings``).
+
+The first cell had no cascodes. Its gm x R held within 0.6 % over temperature and process at
+3.0 V, but rose 10 % from 3.0 to 3.6 V, because the wide device and the NMOS mirror see the
+supply across their drains and the kit's 5 V devices at L = 0.5 um have a strong drain-voltage
+dependence. Cascodes on both, with gates from two-diode stacks that run at the cell's own
+current, keep each device at the drain voltage of the diode that it matches. The cell's gm x R
+of one unit now reads 0.1493 to 0.1529 over the corners and crossings (``gm_cell_gm_r`` of the
+gm_startup bench).
+
+The first make-up took the whole tail current back out through an NMOS on the PMOS stages'
+load nodes, which sit between 0.4 and 1.0 V. The kit's 5 V NMOS has 30 to 150 kohm of drain
+resistance there at 100 uA whatever its length, so it would have shunted the 8.3 kohm loads by
+5 to 25 %. The NMOS now carries a fifth of the tail, from a second line of the cell at a quarter
+of the density (``gm_low``), which also lifted its headroom at ff, 3.0 V, 125 C from 0.055 V to
+0.12 V. In the NMOS stage the make-up source sits 0.3 to 1.2 V below avdd. At L = 1 um it had
+54 kohm at ff, which cost 0.5 dB of copy gain there. At L = 4 um it has 430 to 730 kohm, and its
+500 um of width adds about 150 fF on each load node. The second stage's lead capacitor grew from
+48 to 283 fF to take the phase back to zero at tt, and the invert and first conditioning leads to
+135 and 71 fF for the other new devices.
+
+The second stage is an NMOS pair biased from the PMOS cell, so its gm x RS falls by 14 % from
+-40 to 125 C as the two mobilities part, and its pair, with little drain voltage to spare, loses
+drain resistance when hot. Together they leave the copy gain about 0.3 dB lower at 125 C than at
+-40 C at every process corner (``make crossings``), which is the largest part of what is left.
+
+Start-up of the constant-gm cell
+--------------------------------
+
+The cell has a stable state at zero current. While its output line sits below an NMOS
+threshold, a weak PMOS pulls ``dead`` high, and two small NMOS pull the diode's gate and the
+cascode gate down, which starts the loop. Once the line runs, the sense NMOS holds ``dead`` low.
+The pull-up is off in power-down. The gm_startup bench shows the cell alone reaching its never-slept
+current within 1 % 0.09 to 0.10 us after pd falls, and during a 1 us supply ramp.
+
+With the two pull-down devices removed, the bias alone stays at zero current for the whole 4 us
+of the gm_startup bench at every corner, after the ramp and after pd falls. In the whole circuit
+the wakeup bench, then 3.6 us long with the copy fitted from 2 us after pd falls, read a dead copy
+(``wake_copy_db`` of 0 dB) at ss and ff, but at tt the cell left zero on its own about 2 us after
+pd fell, through leakage and the couplings of the running clock, and the copy read -26.4 dB. The
+copy is now fitted from 1 us after pd falls and the run ends at 2.6 us, which reads -24.8 dB on
+that tt record and -87.5 dB on the circuit with its start-up, and saves a quarter of the bench's
+time. The wake_copy row catches the slip at every corner, but at tt by less than its limit of
+-40 dB would suggest.
