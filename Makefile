@@ -11,13 +11,13 @@ MODEL_SWEEP ?= build/model/model_sweep.csv
 
 .PHONY: sim feedthrough droop bandwidth headroom crossings layout layout-gds layout-extract test pytest pending clean datasheet characterise model-test model-sweep model
 
-sim: layout-gds
+sim: layout-extract
 	signoff sim $(CONFIG) sim sim_9m5 --corner $(CORNER)
 
-feedthrough: layout-gds
+feedthrough: layout-extract
 	signoff sim $(CONFIG) feedthrough feedthrough_reference --corner $(CORNER) --samples 0
 
-droop bandwidth: layout-gds
+droop bandwidth: layout-extract
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # copy-chain headroom at the eight extremes of process, supply and temperature
@@ -36,7 +36,7 @@ CROSSINGS := \
 	ss_3v0_m40:vdd=3.6:temp=-40 ss_3v0_m40:vdd=3.0:temp=125 ss_3v0_m40:vdd=3.6:temp=125 \
 	tt_rc_low:vdd=3.3:temp=-40,25,125 tt_rc_high:vdd=3.3:temp=-40,25,125
 
-crossings:
+crossings: layout-extract
 	mkdir -p build runs
 	printf 'include = "$(CONFIG)"\n' > build/crossings.toml
 	for rc in low high; do printf '\n[[corner]]\nname = "tt_rc_%s"\nprocess = "tt"\nvdd = 3.3\ntemp = 25\nres = "%s"\ncap = "%s"\n' \
@@ -57,7 +57,7 @@ CHARACTERISE_RUNS := transfer:$(CHARACTERISE_CORNERS) \
 	powerup:$(CHARACTERISE_CORNERS) noise:$(CHARACTERISE_CORNERS) droop:$(CHARACTERISE_CORNERS):temp=-40,25,85,125 \
 	ron_devices:ss_3v0_m40,tt_3v3_25 ibias:$(CHARACTERISE_CORNERS) feedthrough_sweep:$(CHARACTERISE_CORNERS)
 
-characterise: layout-gds
+characterise: layout-extract
 	mkdir -p build runs
 	printf 'include = "$(CONFIG)"\n' > build/characterise.toml
 	for bench in $(CHARACTERISE_BENCHES); do \
@@ -74,7 +74,7 @@ characterise: layout-gds
 	done; cat runs/characterise.txt; exit $$failed
 
 # the core from its script, its sign-off, then the two benches again on its extraction
-layout: layout-gds
+layout: layout-extract
 	$(PYTHON_EXE) layout/picture.py build/layout/wurch_core.gds doc/wurch_core.png
 	signoff run $(CORE_CONFIG)
 	signoff sim $(CONFIG) sim sim_9m5 feedthrough feedthrough_reference --corner $(CORNER) --samples 0
@@ -85,8 +85,8 @@ layout-gds:
 	$(MAGIC) layout/wurch_core.tcl > build/layout/wurch_core.log 2>&1 || { tail -20 build/layout/wurch_core.log; exit 1; }
 	test -s build/layout/wurch_core.gds
 
-# the core's flat extraction with its parallel fingers merged, for a configuration that sets extracted
-layout-extract:
+# the core's flat extraction with its parallel fingers merged, which every bench simulates
+layout-extract: layout-gds
 	rm -f build/layout/wurch_core_fingers.spice build/layout/wurch_core_merged.spice
 	$(MAGIC) layout/wurch_core_extract.tcl > build/layout/wurch_core_extract.log 2>&1 || { tail -20 build/layout/wurch_core_extract.log; exit 1; }
 	$(PYTHON) layout/merge_fingers.py build/layout/wurch_core_fingers.spice cells/wurch_core.spice \
@@ -105,7 +105,7 @@ model-sweep:
 # the model bench fits a table at each corner on the extracted core, then the sweep runs on those tables
 MODEL_CORNERS := tt_3v3_25,ss_3v0_m40,ff_3v6_125
 
-model: layout-gds
+model: layout-extract
 	signoff sim $(CONFIG) model --corner $(MODEL_CORNERS) -j 3 --out build/model/signoff
 	$(MAKE) --no-print-directory model-sweep MODEL_SWEEP=runs/model_sweep.csv \
 		MODEL_PARAMETERS="$(foreach corner,$(subst $(comma), ,$(MODEL_CORNERS)),build/model/signoff/spec/model/$(corner)/parameters.txt)"
@@ -115,7 +115,7 @@ datasheet:
 	test -x build/venv/bin/python || { python3 -m venv build/venv && build/venv/bin/pip install -q -r requirements.txt; }
 	build/venv/bin/python doc/datasheet.py
 
-test: pytest layout-gds model-test
+test: pytest layout-extract model-test
 	@status=0; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 		echo "signoff run $$config"; signoff run $$config || status=1; done; \
 	$(MAKE) --no-print-directory pending; exit $$status
