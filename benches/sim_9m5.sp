@@ -20,7 +20,7 @@ set wr_singlescale
 set wr_vecnames
 save v(out) v(clk)
 * tolerance as the sim bench
-option reltol=2e-5 vntol=1e-7 abstol=1e-13
+option reltol=1e-5 vntol=1e-7 abstol=1e-13
 tran 25p 7.45u
 wrdata sim_9m5.txt v(out) v(clk)
 .endc
