@@ -190,11 +190,15 @@ def write_table(path, corner, avdd, c_hold, copy_level, t_wake, gates, table):
     scalars = [("corner", corner), ("avdd", f"{avdd:g}"), ("c_hold", f"{c_hold:.6e}"), ("r_source", f"{R_SOURCE:g}"),
                ("k_sample", f"{gates['k_sample']:.6e}"), ("k_cancel", f"{gates['k_cancel']:.6e}"),
                ("copy_gain", f"{gates['copy_gain']:.6f}"), ("copy_delay", f"{gates['copy_delay']:.6e}"),
-               ("copy_level", f"{copy_level:.6f}"), ("t_wake", f"{t_wake:.6e}"), ("points", str(len(GRID)))]
+               ("copy_level", f"{copy_level:.6f}"), ("t_wake", "0" if t_wake is None else f"{t_wake:.6e}"),
+               ("points", str(len(GRID)))]
     lines = [f"# wurch model parameters at {corner}, fitted by model/fit.py from block runs on the extracted core",
              f"# copy_delay holds the copy's lag of {gates['copy_lag_deg']:.3f} degrees and the "
-             f"{gates['gate_phase_deg']:.3f} degrees between the gates' couplings, at {TONE:g} Hz",
-             "# t_wake comes from model/wake.sp, the whole circuit waking on a DC input"]
+             f"{gates['gate_phase_deg']:.3f} degrees between the gates' couplings, at {TONE:g} Hz"]
+    if t_wake is None:
+        lines.append("# t_wake was not fitted: this table is for runs that hold pd low from time 0, which never read it")
+    else:
+        lines.append("# t_wake comes from model/wake.sp, the whole circuit waking on a DC input")
     lines += [f"{name} {value}" for name, value in scalars]
     lines.append("# v ron t_off charge leak out")
     for i, level in enumerate(GRID):
@@ -203,8 +207,12 @@ def write_table(path, corner, avdd, c_hold, copy_level, t_wake, gates, table):
     path.write_text("\n".join(lines) + "\n")
 
 
-def fit(folder, header, netlist, corner, avdd):
-    """Runs the block decks in folder and writes folder/parameters.txt; returns the figures."""
+def fit(folder, header, netlist, corner, avdd, wake=True):
+    """Runs the block decks in folder and writes folder/parameters.txt; returns the figures.
+
+    Without the wake-up deck (wake False) t_wake is None, and the table suits only runs that hold
+    pd low from time 0.
+    """
     run_deck("model/coupling.sp", folder, header, netlist)
     gates = coupling(folder)
     tau, copy_level, c_hold = tracking(run_deck("model/track.sp", folder, header, netlist))
@@ -213,8 +221,10 @@ def fit(folder, header, netlist, corner, avdd):
     for name, values in table.items():
         if not np.isfinite(values).all():
             raise MeasurementError(f"fitted {name} is not finite: {values}")
-    run_deck("model/wake.sp", folder, header, netlist)
-    t_wake = wake_up(folder)
+    t_wake = None
+    if wake:
+        run_deck("model/wake.sp", folder, header, netlist)
+        t_wake = wake_up(folder)
     write_table(folder / "parameters.txt", corner, avdd, c_hold, copy_level, t_wake, gates, table)
     return gates, c_hold, t_wake, table
 

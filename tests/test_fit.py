@@ -132,3 +132,20 @@ def test_written_table_runs_in_the_model(tmp_path):
     assert "t_wake 4.495000e-07" in path.read_text().splitlines()
     held = simulate.held_samples(path, 1e6, 0.0, 3, 1, offset=0.9)
     assert np.isfinite(held).all()
+
+
+def test_table_without_wake_runs_the_feedthrough(tmp_path):
+    lines = (CASES / "model_parameters.txt").read_text().splitlines()
+    rows = np.array([line.split() for line in lines if len(line.split()) == 6 and line[0] != "#"], dtype=float)
+    table = {name: rows[:, column] for column, name in enumerate(("v", "ron", "t_off", "charge", "leak", "out"))}
+    gates = {"k_sample": 2.7e-3, "k_cancel": 2.67e-3, "copy_gain": 1.0174, "copy_delay": 4.1e-10,
+             "copy_lag_deg": 1.2, "gate_phase_deg": 0.3}
+    path = tmp_path / "parameters.txt"
+    fit.write_table(path, "tt_3v3_25", 3.3, 1.05e-12, 1.65, None, gates, table)
+    text = path.read_text().splitlines()
+    assert "t_wake 0" in text
+    assert any(line.startswith("# t_wake was not fitted") for line in text)
+
+    omega = 2 * math.pi * fit.TONE
+    expected = abs(2.7e-3 - 2.67e-3 * 1.0174 * np.exp(-1j * omega * 4.1e-10))
+    assert simulate.feedthrough_db(path, folder=tmp_path) == pytest.approx(20 * math.log10(expected), abs=0.1)
