@@ -23,7 +23,7 @@ save v(avdd) v(out) v(clk) v(x1.xcore.phi) v(x1.xcore.phib) i(vdd)
 * 20 clocks to settle, then the 128-sample record
 * The default reltol of 1e-3 leaves charge errors at each hold edge that read as a -45 dBc
 * second harmonic, and 1e-4 still moves SFDR by up to 8 dB on the extracted core. Between 2e-5
-* and 1e-5 it still moves by up to 3 dB at tt, where the spurs sit near -75 dBc, and 1e-5 costs
+* and 1e-5 it still moves by up to 3.3 dB at tt, where the spurs sit near -75 dBc, and 1e-5 costs
 * no more time than 2e-5.
 option reltol=1e-5 vntol=1e-7 abstol=1e-13
 tran 25p 7.45u

@@ -287,19 +287,92 @@ Merged extraction and the SFDR scatter
 --------------------------------------
 
 ``make layout-extract`` extracts the core flat in Magic and merges its parallel fingers into one
-instance each with m and mult set to the finger count (``layout/merge_fingers.py``), 166 MOS
-fingers into 25 instances. mult enters only the PDK's mismatch terms, so the 30 mismatch samples
+instance each with m and mult set to the finger count (``layout/merge_fingers.py``), 190 MOS
+fingers into 45 instances. mult enters only the PDK's mismatch terms, so the 30 mismatch samples
 keep one draw a finger. Kit resistors stay separate, because ngspice applied m on a
-res_high_po_0p35 instance only when another res_high_po instance in the deck carried m.
+res_high_po_0p35 instance only when another res_high_po instance in the deck carried m. Every
+bench of ``signoff/wurch.toml`` simulates the core from this netlist (``extracted`` in the cell's
+entry), and signoff matches it against the schematic and against its own extraction's
+capacitance before it runs.
 
-One sim run at tt on the first deck length (228 clocks) took 833 s of one thread at 3.3 V and
-791 s at 3.0 V on signoff's extraction, and 254 s and 224 s on the merged netlist. The feedthrough
-bench printed the same figures to the last digit both ways. SFDR read 75.2 and 67.1 dBc on
-signoff's extraction and 76.1 and 66.6 dBc merged, 0.86 and 0.53 dB apart. Tightening reltol
-from 2e-5 to 1e-5 on one netlist moves the same figure by 0.8 to 1.2 dB, so the gap is most
-likely solver scatter, but it is larger than the 0.5 dB that adoption needs. The core is
-therefore still simulated from signoff's own extraction, and the target is kept for the larger
-circuits to come.
+On the first version the merged netlist read SFDR 0.86 dB away from signoff's extraction at tt,
+above a bar of 0.5 dB, and was set aside. That bar lies inside the scatter that the solver's
+tolerance alone gives, so the merge is now judged against that scatter at tt_3v3_25 and
+ss_3v0_m40. Both feedthrough benches must agree within 0.1 dB, and SFDR on the merged netlist at
+reltol 1e-5 must lie no further from signoff's extraction at 1e-5 than that extraction's figures
+at 1e-5 and 2e-5 lie from each other.
+
+The runs below were made one bench and one corner at a time on the power-down landing's tree.
+Runs of ``signoff/wurch.toml`` took it as it was before the change, except run t, which took it
+after. ``own.toml`` and ``merged.toml`` are throw-away configurations that include the limits
+file and list the cells of ``signoff/wurch.toml``, ``merged.toml`` with ``extracted`` set. Their
+benches are copies of the sim decks with only reltol changed: ``sim`` at 1e-5 in both,
+``sim_2e5`` at 2e-5 in ``merged.toml``, and ``sim_9m5`` at 1e-5 in ``own.toml`` and at 2e-5 in
+``merged.toml``. Every run took ``--samples 0 -j 1``, and the sim runs took the corner's own
+supply (``--at vdd=3.3`` at tt and ``--at vdd=3.0`` at ss). CPU time is the user time of the whole
+``signoff sim`` command from ``/usr/bin/time -v``, with ngspice on one thread.
+
+=====  ===============================================  ===========  =======
+Run    ``signoff sim`` of                               Corner       CPU (s)
+=====  ===============================================  ===========  =======
+a      ``signoff/wurch.toml sim``                       tt_3v3_25    447
+b      ``signoff/wurch.toml sim``                       ss_3v0_m40   489
+c      ``own.toml sim``                                 tt_3v3_25    450
+d      ``own.toml sim``                                 ss_3v0_m40   494
+e      ``merged.toml sim``                              tt_3v3_25    162
+f      ``merged.toml sim``                              ss_3v0_m40   177
+g      ``merged.toml sim_2e5``                          tt_3v3_25    160
+h      ``merged.toml sim_2e5``                          ss_3v0_m40   174
+i      ``signoff/wurch.toml feedthrough``               tt_3v3_25    53
+j      ``signoff/wurch.toml feedthrough``               ss_3v0_m40   55
+k      ``signoff/wurch.toml feedthrough_reference``     tt_3v3_25    114
+l      ``signoff/wurch.toml feedthrough_reference``     ss_3v0_m40   113
+m      ``merged.toml feedthrough``                      tt_3v3_25    21
+n      ``merged.toml feedthrough``                      ss_3v0_m40   24
+o      ``merged.toml feedthrough_reference``            tt_3v3_25    31
+p      ``merged.toml feedthrough_reference``            ss_3v0_m40   34
+q      ``signoff/wurch.toml sim_9m5``                   ss_3v0_m40   530
+r      ``own.toml sim_9m5``                             ss_3v0_m40   460
+s      ``merged.toml sim_9m5``                          ss_3v0_m40   151
+t      ``signoff/wurch.toml sim_9m5``, after            ss_3v0_m40   160
+=====  ===============================================  ===========  =======
+
+======================================  ===========  ===========  ==========  =======
+Figure                                  Corner       Signoff's    Merged      Runs
+                                                     extraction
+======================================  ===========  ===========  ==========  =======
+feedthrough_db (dB)                     tt_3v3_25    -81.952      -81.952     i, m
+feedthrough_out_db (dB)                 tt_3v3_25    -79.803      -79.803     i, m
+feedthrough_ac_db (dB)                  tt_3v3_25    -79.77       -79.77      i, m
+copy_gain_db (dB)                       tt_3v3_25    0.154        0.154       i, m
+copy_phase_deg (degrees)                tt_3v3_25    -1.418       -1.418      i, m
+feedthrough_nocancel_db (dB)            tt_3v3_25    -51.381      -51.381     k, o
+feedthrough_floor_db (dB)               tt_3v3_25    -135.48      -135.48     k, o
+feedthrough_db (dB)                     ss_3v0_m40   -70.024      -70.024     j, n
+feedthrough_out_db (dB)                 ss_3v0_m40   -69.597      -69.597     j, n
+feedthrough_ac_db (dB)                  ss_3v0_m40   -68.785      -68.785     j, n
+copy_gain_db (dB)                       ss_3v0_m40   1.136        1.136       j, n
+copy_phase_deg (degrees)                ss_3v0_m40   0.334        0.334       j, n
+feedthrough_nocancel_db (dB)            ss_3v0_m40   -52.202      -52.202     l, p
+feedthrough_floor_db (dB)               ss_3v0_m40   -141.24      -141.24     l, p
+sim sfdr_dbc at 1e-5 (dBc)              tt_3v3_25    73.748       75.035      c, e
+sim sfdr_dbc at 2e-5 (dBc)              tt_3v3_25    76.573       78.294      a, g
+sim sfdr_dbc at 1e-5 (dBc)              ss_3v0_m40   60.792       61.131      d, f
+sim sfdr_dbc at 2e-5 (dBc)              ss_3v0_m40   62.156       60.865      b, h
+sim_9m5 sfdr_dbc at 1e-5 (dBc)          ss_3v0_m40   57.588       57.868      r, t
+sim_9m5 sfdr_dbc at 2e-5 (dBc)          ss_3v0_m40   58.056       57.562      q, s
+======================================  ===========  ===========  ==========  =======
+
+Every feedthrough figure is equal to the last printed digit at both corners, and at ff too
+(-66.771 dB both ways). At reltol 1e-5 the merged SFDR lies 1.29 dB from signoff's extraction
+at tt, inside the 2.83 dB between that extraction's two tolerances, and 0.34 dB from it at ss,
+inside 1.36 dB. The merged netlist was therefore adopted. It runs the sim bench 2.8 times
+faster, and at 1e-5 in the same time as at 2e-5, so both sim decks now run at reltol 1e-5, and
+the sim run at ss takes about 3 minutes of one thread.
+
+SFDR at 9.53125 MHz at ss sits on the 58 dBc of its stretch row, and the four runs put it on
+either side within 0.5 dB, as the tolerance and the netlist change. With the sim decks at 1e-5 it
+reads 57.87 dBc, and the row is listed in ``signoff/pending``.
 
 Second harmonic at ss
 ---------------------

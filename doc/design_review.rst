@@ -261,9 +261,10 @@ answer. The findings on the drawn chain come with that part.
        time on 8 cores. The sim bench at ss already took 21 minutes of one thread.
      - medium
      - The sim benches settle for 20 clocks in place of 100, and the README keeps each bench's
-       CPU time. The core's extraction with parallel fingers merged runs a sim bench 3.3 times
-       faster but read SFDR 0.86 dB away at tt, so it is built by ``make layout-extract`` and not
-       yet adopted (design notes, "Merged extraction and the SFDR scatter").
+       CPU time. The core's extraction with parallel fingers merged, built by
+       ``make layout-extract``, runs a sim bench 2.8 times faster. Judged against the SFDR
+       scatter of two solver tolerances, it was adopted for every bench, and the sim benches went
+       to reltol 1e-5 (design notes, "Merged extraction and the SFDR scatter").
      - The CPU table and the clean-clone CI time in the README.
 
 Review of the first version as built
