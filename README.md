@@ -25,9 +25,14 @@ Section II.B, adapted to bulk CMOS with 5 V devices.
 The figures below come from one `signoff run signoff/wurch.toml` and one
 `signoff run signoff/wurch_core.toml` of this landing, the runs that CI repeats. In every bench
 the core (gates, clock sharpener, hold capacitor and buffer) is Magic's extraction of the drawn
-layout, with capacitance only, and the copy chain, the bias and the wire estimates of
-`cells/wurch_wires.spice` outside the core are the schematic. signoff's own table calls such a
-row "met on the schematic", because part of its netlist is schematic. The column "schematic"
+layout, with capacitance only and parallel fingers merged, and the copy chain, the bias and the
+wire estimates of `cells/wurch_wires.spice` outside the core are the schematic. signoff's own table calls such a
+row "met on the schematic", because part of its netlist is schematic. The SFDR and model rows
+were read again after the merged extraction was adopted and the sim benches went to reltol 1e-5,
+each by one `signoff sim` of the bench at each corner (design notes, "Merged extraction and the
+SFDR scatter"). On the merged extraction the feedthrough bench reads the same at every corner,
+and every other figure at tt reads the same to the digit shown, except the ibias level in
+power-down (+0.011 mV). The column "schematic"
 repeats the figure of the first landing, whose core was the schematic with estimated gate
 couplings of 1.57 fF a gate.
 
@@ -41,16 +46,16 @@ couplings of 1.57 fF a gate.
 | copy phase error (degrees) | | -1.42 | +0.33 | -3.15 | feedthrough | -1.37 / +0.38 / -3.08 |
 | feedthrough, cancelling input on mid-rail (dB) | | -51.4 | -52.2 | -50.5 | feedthrough_reference | -57.2 / -58.1 / -56.3 |
 | feedthrough null case, DC input (dB) | -80 or less | -135.5 | -141.2 | -129.6 | feedthrough_reference | -112.9 / -120.2 / -105.9 |
-| SFDR at 1.09375 MHz (dBc) | 58 or more | 76.6 | 62.2 | 68.8 | sim | 77.7 / 65.2 / 64.5 |
-| SFDR at 1.09375 MHz, ff, 125 C, 3.0 V (dBc) | 58 or more | | | 76.2 | sim | 72.0 |
+| SFDR at 1.09375 MHz (dBc) | 58 or more | 75.0 | 61.1 | 69.4 | sim | 77.7 / 65.2 / 64.5 |
+| SFDR at 1.09375 MHz, ff, 125 C, 3.0 V (dBc) | 58 or more | | | 78.7 | sim | 72.0 |
 | largest spur at 1.09375 MHz (bin of 64) | | 14 | 14 | 14 | sim | 1 at tt, 14 at ff |
-| SFDR at 9.53125 MHz (dBc) | 58 or more, stretch | 65.0 | 58.1 | 68.3 | sim_9m5 | 67.6 / 60.7 / 65.5 |
+| SFDR at 9.53125 MHz (dBc) | 58 or more, stretch | 64.7 | 57.9 | 68.4 | sim_9m5 | 67.6 / 60.7 / 65.5 |
 | supply current (mA) | 2.5 or less at tt | 1.43 | 1.39 | 1.49 | sim | 1.27 / 1.22 / 1.33 |
 | phi fall time at the sampling gate (ns) | | 0.033 | 0.029 | 0.041 | sim | 0.034 / 0.031 / 0.041 |
 | phib rise less phi fall (ps) | | 10 | 8 | 17 | sim | 4 / 2 / 11 |
-| model feedthrough, 9.53125 MHz (dB) | -60 or less (project) | -82.0 | -70.0 | -66.8 | model | |
+| model feedthrough, 9.53125 MHz (dB) | -60 or less (project) | -82.0 | -70.0 | -66.8 | model_feedthrough | |
 | model feedthrough against the transistors (dB) | 3 or less | 0.05 | 0.02 | 0.01 | model | |
-| model SFDR at 1.09375 MHz (dBc) | | 74.0 | 60.9 | 69.1 | model | |
+| model SFDR at 1.09375 MHz (dBc) | | 75.6 | 60.9 | 68.8 | model | |
 | droop at 125 C, larger of 0.5 V and 1.3 V (uV/ns) | 10 or less | 7.05 | 7.56 | 6.53 | droop | 2.03 / 2.26 / 2.06 |
 | droop null case (uV/ns) | 20 dB below 10 | 3e-11 | 3e-11 | 3e-11 | droop | 3e-11 |
 | track bandwidth, source to out (MHz) | 150 or more | 258 | 267 | 241 | bandwidth | 301 / 305 / 288 |
@@ -66,13 +71,15 @@ couplings of 1.57 fF a gate.
 | model wake-up time, DC input (us) | | 0.60 | 0.70 | 1.05 | model | |
 
 The tone's bin is 7, so bin 14 is the second harmonic, which is the largest spur at every
-corner. The schematic column was read at reltol 1e-4. The sim benches now run at reltol 2e-5,
-where SFDR on the extracted core agrees with a run at 5e-5 within 0.6 dB (design notes, "SFDR
-tolerance on the extracted core"). The stretch rows of the specification are feedthrough of
--66 dB, met at every corner, and SFDR of 64 dBc, missed at ss (62.2 dBc) after four recorded
-attempts (design notes, "Second harmonic at ss", and `signoff/pending`). Of the project's
-stretch rows, SFDR at 9.53125 MHz is met at every corner, by 0.06 dB at ss, and supply ripple at
-out is missed at every corner (-31.3 to -33.1 dB against -40 dB, listed in `signoff/pending`).
+corner. The schematic column was read at reltol 1e-4. The sim benches now run at reltol 1e-5.
+Between 1e-5 and 2e-5 SFDR still moves by up to 3.3 dB at tt and 1.4 dB at ss on either netlist
+(design notes, "SFDR tolerance on the extracted core" and "Merged extraction and the SFDR
+scatter"). The stretch rows of the specification are feedthrough of -66 dB, met at every
+corner, and SFDR of 64 dBc, missed at ss (61.1 dBc) after four recorded attempts (design notes,
+"Second harmonic at ss", and `signoff/pending`). Of the project's stretch rows, SFDR at
+9.53125 MHz is met at tt and ff and missed at ss by 0.13 dB, inside that scatter, and supply
+ripple at out is missed at every corner (-31.3 to -33.1 dB against -40 dB). Both are listed in
+`signoff/pending`.
 
 The buffer's cascode gate has a leg of its own (design notes, "Buffer without memory"), so a
 full-scale step no longer leaves the next held sample 7.7 mV off, and the sim benches settle for
@@ -169,18 +176,18 @@ Two commands set up and run everything on a fresh machine:
 
 ```
 make sim CORNER=tt_3v3_25        # draws the core, then the whole circuit, 128 held samples at each tone
-make test                        # measurement tests, the core's drawing, signoff run, and the pending list
+make test                        # measurement tests, the core's drawing and extraction, signoff run, and the pending list
 ```
 
 `.ci/run` installs Icarus Verilog if it is missing and the Python packages into `build/venv`,
-and calls `make test`, which runs the model's testbench and draws the core from its script
-before `signoff run` of `signoff/wurch_core.toml` and `signoff/wurch.toml`.
+and calls `make test`, which runs the model's testbench and draws and extracts the core from its
+scripts before `signoff run` of `signoff/wurch_core.toml` and `signoff/wurch.toml`.
 Other targets:
 
 | Target | What it does |
 |---|---|
 | `make layout-gds` | draws the core into `build/layout/wurch_core.gds` |
-| `make layout-extract` | the core's flat Magic extraction with its parallel fingers merged (m and mult), `build/layout/wurch_core_merged.spice`, for a configuration that sets `extracted`; no configuration uses it yet (design notes, "Merged extraction and the SFDR scatter") |
+| `make layout-extract` | draws the core, then its flat Magic extraction with parallel fingers merged (m and mult) into `build/layout/wurch_core_merged.spice`, which every bench of `signoff/wurch.toml` simulates (`extracted` in its cell entry). Every target that runs a bench on the core, `make test` and the fault cascode_on_filter build it first (design notes, "Merged extraction and the SFDR scatter") |
 | `make layout` | draws the core and its picture, runs `signoff run signoff/wurch_core.toml` (DRC in KLayout and Magic, LVS, extraction, the core's bandwidth row), then the sim and feedthrough benches on the extraction at `CORNER` |
 | `make feedthrough`, `make droop`, `make bandwidth` | one bench at `CORNER` |
 | `make headroom` | least Vds - Vdsat of the copy chain at the eight extremes of process, supply and temperature, schematic, into `runs/headroom.txt` |
@@ -196,7 +203,7 @@ Corners are tt_3v3_25, ss_3v0_m40 (resistors and capacitors high) and ff_3v6_125
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| `sim` | whole circuit, 20 settling clocks and 128 held samples at 20 MS/s, 1.09375 MHz at 0.8 Vpp, reltol 2e-5 | `sfdr_dbc`, `idd_ma`, `phi_fall_ns`, `phi_skew_ps` |
+| `sim` | whole circuit, 20 settling clocks and 128 held samples at 20 MS/s, 1.09375 MHz at 0.8 Vpp, reltol 1e-5 | `sfdr_dbc`, `idd_ma`, `phi_fall_ns`, `phi_skew_ps` |
 | `sim_9m5` | the same at 9.53125 MHz | `sfdr_dbc` |
 | `feedthrough` | whole circuit, clk held low after one track phase, 9.53125 MHz at 0.8 Vpp, and an .ac run in hold as a cross-check with the hold node held at its level at the end of the transient | `feedthrough_db`, `feedthrough_out_db`, `feedthrough_ac_db`, `feedthrough_ac_hold_v`, `copy_gain_db`, `copy_phase_deg` |
 | `feedthrough_reference` | the same stimulus on a core whose cancelling input sits on mid-rail, and a whole circuit on a DC input as the null case | `feedthrough_nocancel_db`, `feedthrough_floor_db` |
@@ -204,6 +211,7 @@ Corners are tt_3v3_25, ss_3v0_m40 (resistors and capacitors high) and ff_3v6_125
 | `bandwidth` | AC from the source to out, clk held high, in at 0.9 V | `f3db_mhz` |
 | `bandwidth` of `signoff/wurch_core.toml` | the core alone from a 50 ohm source, clk high through 200 ohm, 20 uA from ibuf and 120 uA from icascode, inb and inbt at half the supply through 300 ohm, 1 pF on out | `f3db_mhz` |
 | `model` | command `model/agreement.py`: block runs on the extracted core (couplings of the off gates and the copy at 9.53125 MHz, tracking and hold capacitance, turn-off instant, pedestal, leakage and buffer over 0.3 to 1.5 V, and a wake-up on a DC input), the fitted table, the model on the feedthrough stimulus and the 1.09375 MHz record, and the feedthrough deck on transistors | `feedthrough_model_db`, `feedthrough_transistor_db`, `feedthrough_error_db`, `sfdr_model_dbc`, and the main parameters |
+| `model_feedthrough` | command `model/feedthrough.py`: the model bench's couplings, tracking and hold-edge runs, a table without a wake-up time, and the model on the feedthrough stimulus | `feedthrough_model_db`, and the couplings, copy gain and delay, and hold capacitance |
 | `step` | three whole circuits: in steps from 0.5 to 1.3 V in the middle of a hold and back 20 clocks later, beside circuits held at 1.3 V and at 0.5 V; 20 held samples each way | `step_error_up_mv`, `step_error_down_mv`, `step_error_mv` (larger magnitude), `step_settled` (0 when the error is still above half an LSB within the last 5 of the 20 samples), `step_samples_to_half_lsb` (when settled) |
 | `powerdown` | whole circuit awake for 4 clocks, then pd high with clk running and the 1.09375 MHz input on, ibias fed from a supply of its own; avdd current averaged over the whole clocks from 0.5 us after pd rises | `powerdown_ua`, `powerdown_out_mv`, `powerdown_phi_v`, `powerdown_ibias_shift_mv` |
 | `wakeup` | two whole circuits on one 1.09375 MHz source, one starting from its operating point in power-down with pd falling at 100.5 ns, one that never slept; held samples to 3.6 us | `wakeup_us` (pd falling to the first held sample from which every later one is within half an LSB of the other circuit), `wakeup_samples`, `wakeup_last_error_mv` |
@@ -215,7 +223,7 @@ Held samples are read from out 0.5 ns before each rising clock edge. Feedthrough
 of the tone amplitudes of a least-squares fit of offset, slope and the known tone, so that droop
 does not leak into it. Both measurements are in `meas/`, with tests in `tests/`.
 
-Every bench of `signoff/wurch.toml` simulates the core from its extraction, the 30 mismatch
+Every bench of `signoff/wurch.toml` simulates the core from its merged extraction, the 30 mismatch
 samples of the feedthrough row included, so the couplings across the off gates are those of
 the drawn layout. `wurch_wires` holds estimates only for the routes outside the core. A run
 with `--schematic` has no coupling onto hold at all and says nothing about feedthrough. The
@@ -280,7 +288,9 @@ model bench's run folder), from block runs; nothing is typed in. The wake-up tim
 from `model/wake.sp`, one whole circuit waking on a DC input of 0.9 V, against the mean of its
 own last 10 held samples, which costs less than half of the wakeup bench. It can read longer
 than the wakeup row (1.05 against 0.55 us at ff on the extracted core), never shorter in the
-runs so far. The model bench prints it as `model_t_wake_us`.
+runs so far. The model bench prints it as `model_t_wake_us`. The `model_feedthrough` bench fits the table without the wake-up deck
+and writes t_wake as 0 with a comment saying so, because its run holds pd low from time 0 and never
+reads it.
 
 pd is read once a step. While it is high the gate is off whatever clk does, the held value is
 lost and out is clamped to avss. An unknown or undriven pd (x or z) is taken as power-down. After
