@@ -230,31 +230,52 @@ with `--schematic` has no coupling onto hold at all and says nothing about feedt
 `copy` and `track` benches have no row, so `signoff run` leaves them out, and `make crossings`
 runs them.
 
-The CPU time of each bench at tt_3v3_25 on the extracted core, one ngspice thread a run, was
-measured with `/usr/bin/time signoff sim signoff/wurch.toml BENCH --corner tt_3v3_25 --samples 0`,
-all benches started together on 8 cores, before power-down was added. The powerdown and wakeup
-benches were timed the same way on the power-down circuit, and the model's wake-up deck
-(`model/wake.sp`) as one `signoff sim` of it at the three corners together (338 s). The other
-benches were not timed again on the power-down circuit, which has 190 MOS in the core in place
-of 166:
+The CPU time of each bench at tt_3v3_25, on the merged extraction with the sim benches at reltol
+1e-5, was measured as the user time of `/usr/bin/time -v signoff sim signoff/wurch.toml BENCH
+--corner tt_3v3_25 --samples 0 -j 1`, which holds ngspice on one thread, Icarus for the model
+benches, and a few seconds of signoff itself. Two benches ran at a time, on 8 cores that other
+work shared. The sim bench ran with `--at vdd=3.3`, the one point that `signoff run` simulates at
+tt:
 
 | Bench | CPU time at tt | Runs in one `signoff run` |
 |---|---|---|
-| sim | 834 s for its two points (3.3 V and 3.0 V), about 7 min each | 4 |
-| sim_9m5 | 371 s | 3 |
-| wakeup | 416 s | 3 |
-| model | 327 s, and about 113 s more for its wake-up deck | 3, and 3 more for the fault copy_pair_swapped_in_model |
-| step | 184 s | 3, and 3 more for the fault cascode_on_filter |
-| feedthrough_reference | 118 s | 3 |
-| feedthrough | 59 s | 33 (30 mismatch samples), and 6 more for two faults |
-| supply_rejection | 32 s | 3 |
-| droop | 29 s | 3 |
-| powerdown | 27 s | 3, and 3 more for the fault leg_on_in_power_down |
-| bandwidth | 4 s | 3, and 3 for the core |
+| sim | 161 s | 4 (3.0 V at ff too) |
+| sim_9m5 | 161 s | 3 |
+| model | 142 s | 3 |
+| model_feedthrough | 109 s | 3, and 3 more for the fault copy_pair_swapped_in_model |
+| step | 54 s | 3, and 3 more for the fault cascode_on_filter |
+| wakeup | 45 s | 3 |
+| feedthrough_reference | 32 s | 3 |
+| feedthrough | 23 s | 33 (30 mismatch samples), and 6 more for two faults |
+| supply_rejection | 11 s | 3 |
+| droop | 10 s (at 125 C) | 3 |
+| track | 10 s | none (`make crossings`) |
+| powerdown | 6 s | 3, and 3 more for the fault leg_on_in_power_down |
+| bandwidth | 3 s | 3, and 3 for the core |
+| copy | 2 s | none (`make crossings`) |
 
-ss is the slowest corner. One `signoff run signoff/wurch.toml` in this tree, faults included,
-is timed in the section "Continuous integration" below, and `signoff run
-signoff/wurch_core.toml` takes about 15 s.
+ss is the slowest corner, where sim took 177 s and model 174 s. On signoff's own extraction of the
+same core, one finger a device, sim took 447 s at tt and 489 s at ss, feedthrough 53 s and
+feedthrough_reference 114 s (design notes, "Merged extraction and the SFDR scatter").
+
+signoff reruns a fault's row at each corner one after another on one thread. Each planted fault
+was run at the three corners as `signoff sim` of its row's bench on a copy of the tree with the
+patch applied and its build made, and each was caught at every corner:
+
+| Fault | Caught by | CPU time at tt, ss, ff |
+|---|---|---|
+| cancel_from_true_output | feedthrough row (-45.4, -45.7 and -45.2 dB) | 28, 27 and 24 s |
+| copy_pair_swapped | feedthrough row (-45.4, -45.7 and -45.2 dB) | 27, 27 and 24 s |
+| copy_pair_swapped_in_model | model_feedthrough row (-45.4, -45.7 and -45.2 dB) | 100, 102 and 102 s |
+| model_cancel_sign | `make model-test` | 7 s, once |
+| cascode_on_filter | step_error row (7.6, 6.8 and 8.6 mV) | 72, 69 and 60 s, after `make layout-extract` |
+| leg_on_in_power_down | powerdown row (124 to 125 uA) | 8, 7 and 7 s |
+| missing_via (`signoff/wurch_core.toml`) | lvs | 4 s, once |
+
+The sum of these single runs for one `signoff run signoff/wurch.toml`, with each mismatch sample
+counted at the feedthrough bench's time, is about 54 CPU minutes for its rows and 12 for its
+faults, of which the longest fault takes 5 minutes on its thread.
+`signoff run signoff/wurch_core.toml` takes about 15 s.
 
 ## Continuous integration
 
@@ -274,6 +295,10 @@ faults. The sim run at ss_3v0_m40 took
 30-minute limit for one run, at the sim run at ss and the model bench, while `make characterise`
 and other runs shared the machine. The model bench's wake-up deck was then cut to one circuit
 on a DC input.
+
+Both runs predate the merged extraction, the sim benches at reltol 1e-5 and the
+model_feedthrough bench, and no clean-clone run has been made since. The section "Benches"
+gives the CPU time of each bench and fault as they stand.
 
 ## Model
 
