@@ -302,13 +302,13 @@ ss_3v0_m40. Both feedthrough benches must agree within 0.1 dB, and SFDR on the m
 reltol 1e-5 must lie no further from signoff's extraction at 1e-5 than that extraction's figures
 at 1e-5 and 2e-5 lie from each other.
 
-The runs below were made one bench and one corner at a time on the power-down landing's tree.
-Runs of ``signoff/wurch.toml`` took it as it was before the change, except run t, which took it
-after. ``own.toml`` and ``merged.toml`` are throw-away configurations that include the limits
-file and list the cells of ``signoff/wurch.toml``, ``merged.toml`` with ``extracted`` set. Their
+The runs below were made one bench and one corner at a time. Runs of ``signoff/wurch.toml``
+took it as it was at commit b9c5e7a, before the change, except run t, which took it after.
+``own.toml`` and ``merged.toml`` are throw-away configurations that include the limits file and
+list the cells of ``signoff/wurch.toml``, ``merged.toml`` with ``extracted`` set. Their sim
 benches are copies of the sim decks with only reltol changed: ``sim`` at 1e-5 in both,
 ``sim_2e5`` at 2e-5 in ``merged.toml``, and ``sim_9m5`` at 1e-5 in ``own.toml`` and at 2e-5 in
-``merged.toml``. Every run took ``--samples 0 -j 1``, and the sim runs took the corner's own
+``merged.toml``. ``merged.toml`` also lists the two feedthrough decks as committed. Every run took ``--samples 0 -j 1``, and the sim runs took the corner's own
 supply (``--at vdd=3.3`` at tt and ``--at vdd=3.0`` at ss). CPU time is the user time of the whole
 ``signoff sim`` command from ``/usr/bin/time -v``, with ngspice on one thread.
 

@@ -233,8 +233,8 @@ runs them.
 The CPU time of each bench at tt_3v3_25, on the merged extraction with the sim benches at reltol
 1e-5, was measured as the user time of `/usr/bin/time -v signoff sim signoff/wurch.toml BENCH
 --corner tt_3v3_25 --samples 0 -j 1`, which holds ngspice on one thread, Icarus for the model
-benches, and a few seconds of signoff itself. Two benches ran at a time, on 8 cores that other
-work shared. The sim bench ran with `--at vdd=3.3`, the one point that `signoff run` simulates at
+benches, and a few seconds of signoff itself. Up to four runs went at a time, on 8 cores that
+other work shared. The sim bench ran with `--at vdd=3.3`, the one point that `signoff run` simulates at
 tt:
 
 | Bench | CPU time at tt | Runs in one `signoff run` |
@@ -254,7 +254,7 @@ tt:
 | bandwidth | 3 s | 3, and 3 for the core |
 | copy | 2 s | none (`make crossings`) |
 
-ss is the slowest corner, where sim took 177 s and model 174 s. On signoff's own extraction of the
+ss is the slowest corner, where sim took 177 s, model 174 s and model_feedthrough 106 s. On signoff's own extraction of the
 same core, one finger a device, sim took 447 s at tt and 489 s at ss, feedthrough 53 s and
 feedthrough_reference 114 s (design notes, "Merged extraction and the SFDR scatter").
 
