@@ -319,3 +319,91 @@ the extracted core.
      - low
      - For the .ac only, the hold node is held at its level at the end of the transient.
      - ``feedthrough_ac_db`` and ``feedthrough_ac_hold_v`` at every corner.
+
+Review of the plan for the copy bias, supply rejection and the four-input control
+----------------------------------------------------------------------------------
+
+The plan's subsections on a copy gain that tracks the resistors, supply rejection and the
+four-input multiplexer were reviewed by one reader who had no part in them, from the
+specification, the plan and the cells as built. The multiplexer's timing inside the track, its
+break-before-make and its isolation held when worked through. C3 and C5 come with the parts that
+they guard.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - With every tail from a constant-gm cell, each load's drop goes as (Id / gm) x RL / RB, and
+       Id / gm grows by 1.34 to 1.56 times from tt to ff at 125 C. The second stage's pair then
+       leaves saturation at ff, 3.0 V, 125 C with in at 0.5 V (+0.54 V of margin as built, -0.16
+       to -0.50 V with the cell). A smaller current does not help, because at ss, -40 C the peak
+       signal current would then reach 85 % of the tail.
+     - high
+     - Only the pairs' tails follow the cell (``wurch_gm``). Each load node gets a make-up
+       current that returns the load to its ibias current, a fifth of the tail out and the rest
+       of the load's current in through a cascode in the PMOS stages, half the tail in through a
+       long PMOS and the rest out through a cascode in the NMOS stage (design notes, "Copy gain
+       that tracks the resistors").
+     - ``runs/headroom.txt`` from ``make headroom`` before any drawing, 0.117 V or more at the
+       eight extremes, and the load currents and copy gain of every crossing in
+       ``runs/crossings.txt``.
+   * - C2
+     - The run-time plan took the CI as 25 minutes, while the landing's clean-clone runs took
+       61.7 and 83.9 minutes with other work on the machine, one run stopped at signoff's
+       30-minute limit for one simulation, and the merged extraction was refused on a bar of
+       0.5 dB that lies inside the 0.8 to 1.2 dB by which reltol alone moves SFDR.
+     - high
+     - The merged extraction was judged against the scatter of two tolerances and adopted for
+       every bench, the sim benches run at reltol 1e-5, the model's feedthrough row and its
+       fault moved to a short bench of their own, and every fault runs on a bench of 2 minutes
+       or less a corner.
+     - The README's CPU table and the clean-clone CI time.
+   * - C4
+     - A cell that stays at zero after pd falls leaves the woken circuit holding with no
+       cancellation, which differs from a circuit that never slept by only 0.15 to 0.23 mV at
+       1.09375 MHz, inside the wakeup row.
+     - medium
+     - The wakeup bench fits the woken circuit's copy against the one that never slept, as the
+       row wake_copy (-40 dB or less), and the gm_startup bench shows the cell alone starting
+       from a supply ramp and from pd falling (row bias_start).
+     - The wake_copy and bias_start rows at every corner, and the fault
+       ``bias_start_up_removed``, which reads a dead copy at ss and ff and -24.8 dB at tt.
+
+Review of the second version as built
+-------------------------------------
+
+The buffer without memory and power-down were reviewed from the cells, the configurations, the
+pending list and the README, with a clean-clone CI run and a two-level scan run outside the
+project on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - The copy's gain moved from +1.14 dB at ss to -1.28 dB at ff, so a full-scale step of in
+       during a hold left up to 0.45 mV on that held sample at ff, more than half an LSB.
+     - high
+     - The copy bias of C1, which tracks the resistors, and the rows cancellation_depth
+       (-20 dB or less) and hold_step (0.39 mV or less).
+     - The cancellation_depth and hold_step rows at every corner, and the copy gain of every
+       crossing in ``runs/crossings.txt``.
+   * - N2
+     - A clean clone's CI took 35 minutes (143 CPU minutes) on an idle 8-core machine, and 62 and
+       84 minutes with other work running. 19 of the 35 minutes went to the faults, most of them
+       the model bench rerun at three corners one after another on one thread for
+       ``copy_pair_swapped_in_model``.
+     - medium
+     - The fixes of C2.
+     - The README's CPU table and the clean-clone CI time.

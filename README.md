@@ -149,16 +149,18 @@ of `wurch_bias` only, as is pd's path into the core.
 
 | Cell | Function |
 |---|---|
-| `wurch_bias` | NMOS diode on ibias and mirror legs for the invert tails, the conditioning stages and the buffer's two legs; in power-down the mirror line leaves the diode and every gate line goes to its off rail |
-| `wurch_invert` | degenerated PMOS pair, in against vcm, cascoded tails, res_high_po loads to avss |
-| `wurch_condition_p` | first conditioning stage: PMOS pair, loads to avss, PMOS followers in their own wells |
-| `wurch_condition_n` | second conditioning stage: NMOS pair, loads to avdd, NMOS followers in isolated p-wells; drives inb and inbt |
+| `wurch_gm` | constant-gm cell: a beta multiplier whose diode's gm is set by eight units of the chain's res_high_po, cascoded so that it holds over supply, with a start-up and a second output line at a quarter of the density; off in power-down |
+| `wurch_bias` | NMOS diode on ibias and mirror legs for the follower sources and sinks, the invert cascodes, the loads' make-up lines and the buffer's two legs; tail lines of the three stages from the constant-gm cell; in power-down the mirror line leaves the diode and every gate line goes to its off rail |
+| `wurch_invert` | degenerated PMOS pair, in against vcm, cascoded tails from the constant-gm cell, res_high_po loads to avss, each load node's make-up current back to its ibias level |
+| `wurch_condition_p` | first conditioning stage: PMOS pair with tails from the constant-gm cell, loads to avss with make-up currents, PMOS followers in their own wells |
+| `wurch_condition_n` | second conditioning stage: NMOS pair with tails from the constant-gm cell, loads to avdd with make-up currents, NMOS followers in isolated p-wells; drives inb and inbt |
+| `wurch_chain` | the copy chain with its bias: `wurch_gm`, `wurch_bias`, `wurch_invert`, `wurch_condition_p` and `wurch_condition_n` |
 | `wurch_gates` | sampling gate (NMOS 60/0.5, PMOS 4/0.5), equal cancelling and dummy gates, 1 pF hold capacitor |
 | `wurch_clock` | NAND of clk and pdb, then inverter chains to phi (four inversions in all) and phib (three), delay-matched |
 | `wurch_buffer` | PMOS follower with its n-well on out, cascoded 0.3 mA source with a filtered source gate and a cascode gate from its own 120 uA leg; in power-down out is clamped to avss, and after wake-up a timed switch shorts the source's filter for about 1 us |
 | `wurch_core` | the drawn core: `wurch_gates`, `wurch_clock` and `wurch_buffer`, with hold, phi and phib as inner nets |
 | `wurch_wires` | estimated wire loads of the routes outside the core |
-| `wurch` | top level |
+| `wurch` | top level: `wurch_chain`, `wurch_core` and `wurch_wires` |
 
 `cells/wurch_core.spice` instantiates the three block files, and both configurations list
 them as cells without a layout of their own so that signoff resolves the core's schematic for
@@ -190,12 +192,12 @@ Other targets:
 | `make layout-extract` | draws the core, then its flat Magic extraction with parallel fingers merged (m and mult) into `build/layout/wurch_core_merged.spice`, which every bench of `signoff/wurch.toml` simulates (`extracted` in its cell entry). Every target that runs a bench on the core, `make test` and the fault cascode_on_filter build it first (design notes, "Merged extraction and the SFDR scatter") |
 | `make layout` | draws the core and its picture, runs `signoff run signoff/wurch_core.toml` (DRC in KLayout and Magic, LVS, extraction, the core's bandwidth row), then the sim and feedthrough benches on the extraction at `CORNER` |
 | `make feedthrough`, `make droop`, `make bandwidth` | one bench at `CORNER` |
-| `make headroom` | least Vds - Vdsat of the copy chain at the eight extremes of process, supply and temperature, schematic, into `runs/headroom.txt` |
+| `make headroom` | least Vds - Vdsat of every biased device of the copy chain and its bias at the eight extremes of process, supply and temperature, schematic, into `runs/headroom.txt` |
 | `make model` | the model bench at the three corners (`build/model/signoff`), then SFDR of the fitted model over amplitude (0 to -40 dBFS) and frequency (up to 9.98 MHz) on 1,024 coherent samples into `runs/model_sweep.csv`, failed points too |
 | `make model-test` | the model's self-checking testbench `model/tb_wurch.sv` in Icarus |
-| `make characterise` | the datasheet's benches (transfer, powerup, noise, droop against temperature, ron_devices, ibias, feedthrough_sweep) at the corners, into `runs/characterise.txt`, failures too |
+| `make characterise` | the datasheet's benches (transfer, powerup, noise, droop against temperature, ron_devices, ibias, feedthrough_sweep, and the copy against temperature at each corner's process, supply and passives) at the corners, into `runs/characterise.txt`, failures too |
 | `make datasheet` | `doc/datasheet.rst` and its curves, from the runs that exist |
-| `make crossings` | the copy, track, droop and bandwidth benches once at the crossings that the corners leave out (ff and ss at 3.0 V and 3.6 V with -40 C and 125 C, and tt transistors with resistors and capacitors both low or both high at -40, 25 and 125 C), into `runs/crossings.txt`, failures too |
+| `make crossings` | the copy bench at the three corners, then the copy, gm_startup, track, droop and bandwidth benches once at the crossings that the corners leave out (ff and ss at 3.0 V and 3.6 V with -40 C and 125 C, and tt transistors with resistors and capacitors both low or both high at -40, 25 and 125 C), into `runs/crossings.txt`, failures too |
 
 Corners are tt_3v3_25, ss_3v0_m40 (resistors and capacitors high) and ff_3v6_125 (low).
 
@@ -205,7 +207,7 @@ Corners are tt_3v3_25, ss_3v0_m40 (resistors and capacitors high) and ff_3v6_125
 |---|---|---|
 | `sim` | whole circuit, 20 settling clocks and 128 held samples at 20 MS/s, 1.09375 MHz at 0.8 Vpp, reltol 1e-5 | `sfdr_dbc`, `idd_ma`, `phi_fall_ns`, `phi_skew_ps` |
 | `sim_9m5` | the same at 9.53125 MHz | `sfdr_dbc` |
-| `feedthrough` | whole circuit, clk held low after one track phase, 9.53125 MHz at 0.8 Vpp, and an .ac run in hold as a cross-check with the hold node held at its level at the end of the transient | `feedthrough_db`, `feedthrough_out_db`, `feedthrough_ac_db`, `feedthrough_ac_hold_v`, `copy_gain_db`, `copy_phase_deg` |
+| `feedthrough` | whole circuit, clk held low after one track phase, 9.53125 MHz at 0.8 Vpp, and an .ac run in hold as a cross-check with the hold node held at its level at the end of the transient | `feedthrough_db`, `feedthrough_out_db`, `feedthrough_ac_db`, `feedthrough_ac_hold_v`, `copy_gain_db`, `copy_phase_deg`, `cancellation_depth_db` (20 log10 abs(1 - g exp(-j phi)) from the copy's gain and phase) |
 | `feedthrough_reference` | the same stimulus on a core whose cancelling input sits on mid-rail, and a whole circuit on a DC input as the null case | `feedthrough_nocancel_db`, `feedthrough_floor_db` |
 | `droop` | in at 0.5 V and 1.3 V, one hold edge, slope of hold 5 to 24 ns after it; a lone 1 pF capacitor is the null case | `droop_uv_per_ns` (larger magnitude), `droop_null_uv_per_ns` |
 | `bandwidth` | AC from the source to out, clk held high, in at 0.9 V | `f3db_mhz` |
@@ -214,9 +216,11 @@ Corners are tt_3v3_25, ss_3v0_m40 (resistors and capacitors high) and ff_3v6_125
 | `model_feedthrough` | command `model/feedthrough.py`: the model bench's couplings, tracking and hold-edge runs, a table without a wake-up time, and the model on the feedthrough stimulus | `feedthrough_model_db`, and the couplings, copy gain and delay, and hold capacitance |
 | `step` | three whole circuits: in steps from 0.5 to 1.3 V in the middle of a hold and back 20 clocks later, beside circuits held at 1.3 V and at 0.5 V; 20 held samples each way | `step_error_up_mv`, `step_error_down_mv`, `step_error_mv` (larger magnitude), `step_settled` (0 when the error is still above half an LSB within the last 5 of the 20 samples), `step_samples_to_half_lsb` (when settled) |
 | `powerdown` | whole circuit awake for 4 clocks, then pd high with clk running and the 1.09375 MHz input on, ibias fed from a supply of its own; avdd current averaged over the whole clocks from 0.5 us after pd rises | `powerdown_ua`, `powerdown_out_mv`, `powerdown_phi_v`, `powerdown_ibias_shift_mv` |
-| `wakeup` | two whole circuits on one 1.09375 MHz source, one starting from its operating point in power-down with pd falling at 100.5 ns, one that never slept; held samples to 3.6 us | `wakeup_us` (pd falling to the first held sample from which every later one is within half an LSB of the other circuit), `wakeup_samples`, `wakeup_last_error_mv` |
+| `wakeup` | two whole circuits on one 1.09375 MHz source, one starting from its operating point in power-down with pd falling at 100.5 ns, one that never slept; held samples to 2.6 us | `wakeup_us` (pd falling to the first held sample from which every later one is within half an LSB of the other circuit), `wakeup_samples`, `wakeup_settled` (0, and no `wakeup_us`, when the samples never settle inside the record), `wakeup_last_error_mv`, `wake_copy_db` (the woken circuit's inb less the other's, tone fitted from 1 us after pd falls, in dB of the latter), `wake_copy_gain_db` |
+| `gm_startup` | the constant-gm cell and the bias alone, three times: from a 1 us ramp of avdd and the reference, from pd falling after an operating point in power-down, and never asleep | `gm_start_us` (the later of the two starts, each the cell's last exit from 1 % of the cell that never slept, the ramp timed from its start and pd from its fall), `gm_cell_ua`, `gm_cell_gm_r` (the diode's gm times one unit resistor), `gm_pd_high_na` |
+| `hold_step` | four whole circuits: in steps from 0.5 to 1.3 V, and in another from 1.3 to 0.5 V, in the middle of the second hold, beside circuits left at the level before the step | `hold_step_up_mv`, `hold_step_down_mv`, `hold_step_mv` (larger magnitude), `hold_step_before_mv` |
 | `supply_rejection` | whole circuit with 10 mV of 9.53125 MHz ripple on avdd, in at 0.9 V, clk held low after 450 ns of track, beside a circuit on a quiet supply whose traces are subtracted | `supply_rejection_out_db`, `supply_rejection_hold_db`, `supply_rejection_track_db`, `supply_rejection_null_db` |
-| `copy` | copy chain alone, 150 fF on inb and inbt | copy gain and phase |
+| `copy` | copy chain alone, 150 fF on inb and inbt | copy gain and phase (small signal and full scale), `copy_depth_db`, each stage's load current, chain current |
 | `track` | the core with ideal copies on inb and inbt | phi fall, skew, pedestals, bandwidth, droop |
 
 Held samples are read from out 0.5 ns before each rising clock edge. Feedthrough is the ratio
