@@ -350,7 +350,7 @@ they guard.
        of the load's current in through a cascode in the PMOS stages, half the tail in through a
        long PMOS and the rest out through a cascode in the NMOS stage (design notes, "Copy gain
        that tracks the resistors").
-     - ``runs/headroom.txt`` from ``make headroom`` before any drawing, 0.117 V or more at the
+     - ``runs/headroom.txt`` from ``make headroom`` before any drawing, 0.106 V or more at the
        eight extremes, and the load currents and copy gain of every crossing in
        ``runs/crossings.txt``.
    * - C2
