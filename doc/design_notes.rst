@@ -514,6 +514,7 @@ the wakeup bench, then 3.6 us long with the copy fitted from 2 us after pd falls
 (``wake_copy_db`` of 0 dB) at ss and ff, but at tt the cell left zero on its own about 2 us after
 pd fell, through leakage and the couplings of the running clock, and the copy read -26.4 dB. The
 copy is now fitted from 1 us after pd falls and the run ends at 2.6 us, which reads -24.8 dB on
-that tt record and -87.5 dB on the circuit with its start-up, and saves a quarter of the bench's
-time. The wake_copy row catches the slip at every corner, but at tt by less than its limit of
--40 dB would suggest.
+that tt record cut at 2.6 us, and saves a quarter of the bench's time. In the CI run of 1609c5d
+the fault ``bias_start_up_removed`` read 0 dB at every corner, and the circuit with its start-up
+-76.9, -46.5 and -100.5 dB at tt, ss and ff. At ss, -40 C the woken copy is still 0.04 dB off
+1 us after pd falls, which leaves the row 6.5 dB of margin there.

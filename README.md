@@ -22,86 +22,82 @@ Section II.B, adapted to bulk CMOS with 5 V devices.
 
 ## Results
 
-The figures below come from one `signoff run signoff/wurch.toml` and one
-`signoff run signoff/wurch_core.toml` of this landing, the runs that CI repeats. In every bench
-the core (gates, clock sharpener, hold capacitor and buffer) is Magic's extraction of the drawn
-layout, with capacitance only and parallel fingers merged, and the copy chain, the bias and the
-wire estimates of `cells/wurch_wires.spice` outside the core are the schematic. signoff's own table calls such a
-row "met on the schematic", because part of its netlist is schematic. The SFDR and model rows
-were read again after the merged extraction was adopted and the sim benches went to reltol 1e-5,
-each by one `signoff sim` of the bench at each corner (design notes, "Merged extraction and the
-SFDR scatter"). On the merged extraction the feedthrough bench reads the same at every corner,
-and every other figure at tt reads the same to the digit shown, except the ibias level in
-power-down (+0.011 mV). The column "schematic"
-repeats the figure of the first landing, whose core was the schematic with estimated gate
-couplings of 1.57 fF a gate.
+The figures below come from `signoff run signoff/wurch.toml` and `signoff run
+signoff/wurch_core.toml` in the clean-clone CI run of 1609c5d (section "Continuous
+integration"). In every bench the core (gates, clock sharpener, hold capacitor and buffer) is
+Magic's extraction of the drawn layout, with capacitance only and parallel fingers merged, and
+the copy chain, its bias and the wire estimates of `cells/wurch_wires.spice` outside the core are
+the schematic. signoff's own table calls such a row "met on the schematic", because part of its
+netlist is schematic. The column "before" repeats the figure of the power-down landing, whose
+copy chain ran from the constant ibias, on signoff's own extraction of the core and at reltol
+2e-5 in the sim benches.
 
-| Figure | Limit | tt_3v3_25 | ss_3v0_m40 | ff_3v6_125 | Bench | Schematic (tt/ss/ff) |
+| Figure | Limit | tt_3v3_25 | ss_3v0_m40 | ff_3v6_125 | Bench | Before (tt/ss/ff) |
 |---|---|---|---|---|---|---|
-| feedthrough at hold, 9.53125 MHz (dB) | -60 or less | -82.0 | -70.0 | -66.8 | feedthrough | -87.4 / -75.2 / -73.2 |
-| feedthrough, worst of 30 mismatch samples (dB) | -52 or less | -78.0 | | | feedthrough | -83.9 |
-| feedthrough at out (dB) | | -79.8 | -69.6 | -67.0 | feedthrough | -87.2 / -75.3 / -73.6 |
-| feedthrough, .ac in hold, hold node at its transient level (dB) | | -79.8 | -68.8 | -67.8 | feedthrough | -84.5 / -74.7 / -74.3 |
-| copy gain, inb against in (dB) | | +0.15 | +1.14 | -1.28 | feedthrough | +0.15 / +1.13 / -1.28 |
-| copy phase error (degrees) | | -1.42 | +0.33 | -3.15 | feedthrough | -1.37 / +0.38 / -3.08 |
-| feedthrough, cancelling input on mid-rail (dB) | | -51.4 | -52.2 | -50.5 | feedthrough_reference | -57.2 / -58.1 / -56.3 |
-| feedthrough null case, DC input (dB) | -80 or less | -135.5 | -141.2 | -129.6 | feedthrough_reference | -112.9 / -120.2 / -105.9 |
-| SFDR at 1.09375 MHz (dBc) | 58 or more | 75.0 | 61.1 | 69.4 | sim | 77.7 / 65.2 / 64.5 |
-| SFDR at 1.09375 MHz, ff, 125 C, 3.0 V (dBc) | 58 or more | | | 78.7 | sim | 72.0 |
-| largest spur at 1.09375 MHz (bin of 64) | | 14 | 14 | 14 | sim | 1 at tt, 14 at ff |
-| SFDR at 9.53125 MHz (dBc) | 58 or more, stretch | 64.7 | 57.9 | 68.4 | sim_9m5 | 67.6 / 60.7 / 65.5 |
-| supply current (mA) | 2.5 or less at tt | 1.43 | 1.39 | 1.49 | sim | 1.27 / 1.22 / 1.33 |
-| phi fall time at the sampling gate (ns) | | 0.033 | 0.029 | 0.041 | sim | 0.034 / 0.031 / 0.041 |
-| phib rise less phi fall (ps) | | 10 | 8 | 17 | sim | 4 / 2 / 11 |
-| model feedthrough, 9.53125 MHz (dB) | -60 or less (project) | -82.0 | -70.0 | -66.8 | model_feedthrough | |
-| model feedthrough against the transistors (dB) | 3 or less | 0.05 | 0.02 | 0.01 | model | |
-| model SFDR at 1.09375 MHz (dBc) | | 75.6 | 60.9 | 68.8 | model | |
-| droop at 125 C, larger of 0.5 V and 1.3 V (uV/ns) | 10 or less | 7.05 | 7.56 | 6.53 | droop | 2.03 / 2.26 / 2.06 |
+| feedthrough at hold, 9.53125 MHz (dB) | -60 or less | -86.3 | -80.0 | -72.8 | feedthrough | -82.0 / -70.0 / -66.8 |
+| feedthrough, worst of 30 mismatch samples (dB) | -52 or less | -71.8 | | | feedthrough | -78.0 |
+| feedthrough at out (dB) | | -86.5 | -81.8 | -72.9 | feedthrough | -79.8 / -69.6 / -67.0 |
+| feedthrough, .ac in hold, hold node at its transient level (dB) | | -98.2 | -77.2 | -75.1 | feedthrough | -79.8 / -68.8 / -67.8 |
+| copy gain, inb against in (dB) | | -0.06 | +0.08 | -0.48 | feedthrough | +0.15 / +1.14 / -1.28 |
+| copy phase error (degrees) | | -0.15 | +2.53 | -2.42 | feedthrough | -1.42 / +0.33 / -3.15 |
+| depth of cancellation, 20 log10 abs(1 - g exp(-j phi)) (dB) | -20 or less (project) | -43.3 | -26.9 | -23.4 | feedthrough | -30.3 / -17.8 / -16.3 |
+| feedthrough, cancelling input on mid-rail (dB) | | -51.4 | -52.2 | -50.5 | feedthrough_reference | -51.4 / -52.2 / -50.5 |
+| feedthrough null case, DC input (dB) | -80 or less | -135.9 | -141.0 | -130.4 | feedthrough_reference | -135.5 / -141.2 / -129.6 |
+| held sample after a full-scale step of in in the middle of its hold, either way (mV) | 0.39 or less (project) | 0.095 | 0.087 | 0.180 | hold_step | |
+| the same, step up and step down (mV) | | +0.090, -0.095 | +0.049, -0.087 | +0.080, -0.180 | hold_step | |
+| SFDR at 1.09375 MHz (dBc) | 58 or more | 74.4 | 61.2 | 68.7 | sim | 76.6 / 62.2 / 68.8 |
+| SFDR at 1.09375 MHz, ff, 125 C, 3.0 V (dBc) | 58 or more | | | 78.4 | sim | 76.2 |
+| SFDR at 9.53125 MHz (dBc) | 58 or more, stretch (project) | 64.9 | 57.9 | 67.9 | sim_9m5 | 65.0 / 58.1 / 68.3 |
+| supply current (mA) | 2.5 or less at tt | 1.79 | 1.68 | 1.98 | sim | 1.43 / 1.39 / 1.49 |
+| phi fall time at the sampling gate (ns) | | 0.033 | 0.029 | 0.041 | sim | 0.033 / 0.029 / 0.041 |
+| phib rise less phi fall (ps) | | 10 | 8 | 17 | sim | 10 / 8 / 17 |
+| model feedthrough, 9.53125 MHz (dB) | -60 or less (project) | -86.2 | -80.0 | -72.8 | model_feedthrough | -82.0 / -70.0 / -66.8 |
+| model feedthrough against the transistors (dB) | 3 or less | 0.12 | 0.02 | 0.02 | model | 0.05 / 0.02 / 0.01 |
+| model SFDR at 1.09375 MHz (dBc) | | 75.2 | 61.3 | 68.0 | model | 74.0 / 60.9 / 69.1 |
+| droop at 125 C, larger of 0.5 V and 1.3 V (uV/ns) | 10 or less | 7.02 | 7.52 | 6.51 | droop | 7.05 / 7.56 / 6.53 |
 | droop null case (uV/ns) | 20 dB below 10 | 3e-11 | 3e-11 | 3e-11 | droop | 3e-11 |
-| track bandwidth, source to out (MHz) | 150 or more | 258 | 267 | 241 | bandwidth | 301 / 305 / 288 |
-| track bandwidth of the core alone (MHz) | 150 or more | 255 | 263 | 238 | bandwidth of wurch_core | |
-| first held sample after a full-scale step, either way (mV) | 0.2 or less (project) | 0.116 | 0.114 | 0.130 | step | |
-| held samples until within half an LSB after the step | | 1 | 1 | 1 | step | |
-| supply ripple at out in hold, 10 mV at 9.53125 MHz (dB) | -40 or less, stretch (project) | -32.5 | -33.1 | -31.3 | supply_rejection | |
-| supply ripple on the hold node in hold (dB) | | -37.3 | -38.2 | -36.1 | supply_rejection | |
-| supply ripple at out in track (dB) | | -38.0 | -38.3 | -37.1 | supply_rejection | |
-| avdd current with pd high, clk running (uA) | 1 or less (project) | 0.031 | 0.024 | 0.096 | powerdown | |
-| ibias level in power-down against awake (mV) | | +0.012 | +0.003 | +0.022 | powerdown | |
-| wake-up, pd falling to held samples within half an LSB (us) | 2 or less (project) | 0.60 | 0.70 | 0.55 | wakeup | |
-| model wake-up time, DC input (us) | | 0.60 | 0.70 | 1.05 | model | |
+| track bandwidth, source to out (MHz) | 150 or more | 259 | 267 | 241 | bandwidth | 258 / 267 / 241 |
+| track bandwidth of the core alone (MHz) | 150 or more | 255 | 263 | 238 | bandwidth of wurch_core | 255 / 263 / 238 |
+| first held sample after a full-scale step, either way (mV) | 0.2 or less (project) | 0.113 | 0.110 | 0.135 | step | 0.116 / 0.114 / 0.130 |
+| held samples until within half an LSB after the step | | 1 | 1 | 1 | step | 1 / 1 / 1 |
+| supply ripple at out in hold, 10 mV at 9.53125 MHz (dB) | -40 or less, stretch (project) | -32.4 | -32.9 | -31.3 | supply_rejection | -32.5 / -33.1 / -31.3 |
+| supply ripple on the hold node in hold (dB) | | -37.4 | -38.3 | -36.2 | supply_rejection | -37.3 / -38.2 / -36.1 |
+| supply ripple at out in track (dB) | | -37.7 | -37.9 | -36.9 | supply_rejection | -38.0 / -38.3 / -37.1 |
+| avdd current with pd high, clk running (uA) | 1 or less (project) | 0.039 | 0.027 | 0.107 | powerdown | 0.031 / 0.024 / 0.096 |
+| ibias level in power-down against awake (mV) | | +0.002 | +0.002 | +0.021 | powerdown | +0.012 / +0.003 / +0.022 |
+| wake-up, pd falling to held samples within half an LSB (us) | 2 or less (project) | 0.60 | 0.75 | 0.55 | wakeup | 0.60 / 0.70 / 0.55 |
+| woken copy against one that never slept, from 1 us after pd falls (dB) | -40 or less (project) | -76.9 | -46.5 | -100.5 | wakeup | |
+| constant-gm cell's start, the later of a supply ramp and pd falling (us) | 2 or less (project) | 0.65 | 0.90 | 0.75 | gm_startup | |
+| the same, pd falling alone (us) | | 0.091 | 0.099 | 0.101 | gm_startup | |
+| constant-gm cell's current (uA) and gm x R of one unit | | 10.0, 0.151 | 7.4, 0.153 | 14.4, 0.149 | gm_startup | |
+| model wake-up time, DC input (us) | | 0.60 | 0.75 | 1.05 | model | 0.60 / 0.70 / 1.05 |
 
-The tone's bin is 7, so bin 14 is the second harmonic, which is the largest spur at every
-corner. The schematic column was read at reltol 1e-4. The sim benches now run at reltol 1e-5.
-Between 1e-5 and 2e-5 SFDR still moves by up to 3.3 dB at tt and 1.4 dB at ss on either netlist
-(design notes, "SFDR tolerance on the extracted core" and "Merged extraction and the SFDR
-scatter"). The stretch rows of the specification are feedthrough of -66 dB, met at every
-corner, and SFDR of 64 dBc, missed at ss (61.1 dBc) after four recorded attempts (design notes,
-"Second harmonic at ss", and `signoff/pending`). Of the project's stretch rows, SFDR at
-9.53125 MHz is met at tt and ff and missed at ss by 0.13 dB, inside that scatter, and supply
-ripple at out is missed at every corner (-31.3 to -33.1 dB against -40 dB). Both are listed in
-`signoff/pending`.
+Every locked row and every project row is met at every corner. The stretch rows of the
+specification are feedthrough of -66 dB, met at every corner, and SFDR of 64 dBc, missed at ss
+(61.2 dBc) after four recorded attempts (design notes, "Second harmonic at ss", and
+`signoff/pending`). Of the project's stretch rows, SFDR at 9.53125 MHz is met at tt and ff and
+missed at ss by 0.14 dB, inside the 1.4 dB by which SFDR moves between reltol 1e-5 and 2e-5 at
+ss (design notes, "Merged extraction and the SFDR scatter"), and supply ripple at out is missed
+at every corner. Both are listed in `signoff/pending`.
 
-The buffer's cascode gate has a leg of its own (design notes, "Buffer without memory"), so a
-full-scale step no longer leaves the next held sample 7.7 mV off, and the sim benches settle for
-20 clocks in place of 100. A sim run at tt on the first deck length (228 clocks, core
-extracted) read 75.215 dBc from samples 100 to 227 and 75.217 dBc from samples 20 to 147, and
-67.110 and 67.081 dBc at 3.0 V, before power-down was added. Droop at 125 C rose from 3.9 to
-4.6 uV/ns to 6.5 to 7.6 uV/ns with the cascode leg, mostly the cascode gate's recovery from the
-pedestal inside the droop window.
+The copy chain's tails come from the constant-gm cell `wurch_gm`, so each stage's gm x RS
+follows the resistors, and make-up currents keep each load at its ibias current (design notes,
+"Copy gain that tracks the resistors"). The copy gain now spans -0.48 to +0.08 dB over the
+corners in place of -1.28 to +1.14 dB, the depth of cancellation is 23 dB or more, feedthrough
+gained 4 to 10 dB, and a full-scale step of in during a hold leaves 0.18 mV or less on that
+sample. The make-up currents, the second stage's larger tails and the cell add 0.36 mA at tt.
+The worst mismatch sample of the feedthrough row moved from -78.0 to -71.8 dB, and the samples
+were not examined further. At the crossings that the corners leave out (`make crossings`,
+`runs/crossings.txt`), the copy gain stays within 0.3 dB of its tt value at ten of the fourteen
+points and reads -0.59 to +0.29 dB, and the depth of cancellation is -22.1 dB or less at every
+point. The four points that miss the 0.3 dB aim are listed in `signoff/pending`.
 
-With power-down (design notes, "Power-down", "Filter bypass after wake-up" and "Wake-up
-budget"), the source's filter is fed from a leg of 40 uA in place of 20 uA and the bias has
-no filter of its own, which adds 30 uA of supply current. Power-down leaves 0.024 to 0.096 uA on
-avdd, and held samples are good to half an LSB 0.55 to 0.70 us after pd falls. Supply ripple at
-out lost 1.4 to 1.6 dB with the change, and the worst mismatch sample of the feedthrough row moved
-from -80.7 to -78.0 dB.
-
-The model rows come from the model bench, which fits the real-number model at each corner from
-its own block runs on the extracted core and runs the feedthrough deck on the transistors beside
-it. Droop is judged at 125 C at every corner, so its columns are tt, ss and ff transistors at
-125 C. Hold falls at both input levels. The copy chain keeps every device at least 0.13 V
-above its Vdsat over the input range at the eight extremes (`runs/headroom.txt`, which was not
-rerun for power-down).
+Droop is judged at 125 C at every corner, so its columns are tt, ss and ff transistors at 125 C.
+Hold falls at both input levels. The copy chain and its bias keep every biased device at least
+0.106 V above its Vdsat over the input range at the eight extremes (`runs/headroom.txt`, from
+`make headroom` on this tree). The model rows come from the model bench, which fits the
+real-number model at each corner from its own block runs on the extracted core and runs the
+feedthrough deck on the transistors beside it.
 
 ## Layout
 
@@ -234,12 +230,14 @@ with `--schematic` has no coupling onto hold at all and says nothing about feedt
 `copy` and `track` benches have no row, so `signoff run` leaves them out, and `make crossings`
 runs them.
 
-The CPU time of each bench at tt_3v3_25, on the merged extraction with the sim benches at reltol
-1e-5, was measured as the user time of `/usr/bin/time -v signoff sim signoff/wurch.toml BENCH
---corner tt_3v3_25 --samples 0 -j 1`, which holds ngspice on one thread, Icarus for the model
-benches, and a few seconds of signoff itself. Up to four runs went at a time, on 8 cores that
-other work shared. The sim bench ran with `--at vdd=3.3`, the one point that `signoff run` simulates at
-tt:
+The CPU time of each bench at tt_3v3_25 on the merged extraction is the user time of
+`/usr/bin/time -v signoff sim signoff/wurch.toml BENCH --corner tt_3v3_25 --samples 0 -j 1`,
+which holds ngspice on one thread, Icarus for the model benches, and a few seconds of signoff
+itself. The benches marked (copy bias) were timed on this tree one at a time while `make
+characterise` ran three simulations beside them. The others were timed before the copy bias,
+whose chain has 84 MOS in place of 35, with up to four runs at a time on 8 cores that other work
+shared, and the feedthrough bench took 23 s then against 38 s now. The sim bench ran with
+`--at vdd=3.3`, the one point that `signoff run` simulates at tt:
 
 | Bench | CPU time at tt | Runs in one `signoff run` |
 |---|---|---|
@@ -247,62 +245,52 @@ tt:
 | sim_9m5 | 161 s | 3 |
 | model | 142 s | 3 |
 | model_feedthrough | 109 s | 3, and 3 more for the fault copy_pair_swapped_in_model |
+| wakeup (copy bias, 2.6 us) | 70 s | 3, and 3 more for the fault bias_start_up_removed |
 | step | 54 s | 3, and 3 more for the fault cascode_on_filter |
-| wakeup | 45 s | 3 |
+| feedthrough (copy bias) | 38 s | 33 (30 mismatch samples), and 6 more for two faults |
 | feedthrough_reference | 32 s | 3 |
-| feedthrough | 23 s | 33 (30 mismatch samples), and 6 more for two faults |
+| hold_step (copy bias) | 12 s | 3 |
 | supply_rejection | 11 s | 3 |
 | droop | 10 s (at 125 C) | 3 |
 | track | 10 s | none (`make crossings`) |
 | powerdown | 6 s | 3, and 3 more for the fault leg_on_in_power_down |
+| gm_startup (copy bias) | 6 s | 3 |
 | bandwidth | 3 s | 3, and 3 for the core |
-| copy | 2 s | none (`make crossings`) |
+| copy (copy bias) | 3 s | none (`make crossings` and `make characterise`) |
 
-ss is the slowest corner, where sim took 177 s, model 174 s and model_feedthrough 106 s. On signoff's own extraction of the
-same core, one finger a device, sim took 447 s at tt and 489 s at ss, feedthrough 53 s and
-feedthrough_reference 114 s (design notes, "Merged extraction and the SFDR scatter").
+ss is the slowest corner. On signoff's own extraction of the same core, one finger a device, sim
+took 447 s at tt and 489 s at ss, feedthrough 53 s and feedthrough_reference 114 s (design notes,
+"Merged extraction and the SFDR scatter").
 
-signoff reruns a fault's row at each corner one after another on one thread. Each planted fault
-was run at the three corners as `signoff sim` of its row's bench on a copy of the tree with the
-patch applied and its build made, and each was caught at every corner:
+signoff reruns a fault's row at each corner one after another on one thread, and runs the faults
+side by side. In the CI run below each planted fault was caught at every corner:
 
-| Fault | Caught by | CPU time at tt, ss, ff |
+| Fault | Caught by (tt / ss / ff) | Wall time for its three corners |
 |---|---|---|
-| cancel_from_true_output | feedthrough row (-45.4, -45.7 and -45.2 dB) | 28, 27 and 24 s |
-| copy_pair_swapped | feedthrough row (-45.4, -45.7 and -45.2 dB) | 27, 27 and 24 s |
-| copy_pair_swapped_in_model | model_feedthrough row (-45.4, -45.7 and -45.2 dB) | 100, 102 and 102 s |
-| model_cancel_sign | `make model-test` | 7 s, once |
-| cascode_on_filter | step_error row (7.6, 6.8 and 8.6 mV) | 72, 69 and 60 s, after `make layout-extract` |
-| leg_on_in_power_down | powerdown row (124 to 125 uA) | 8, 7 and 7 s |
-| missing_via (`signoff/wurch_core.toml`) | lvs | 4 s, once |
-
-The sum of these single runs for one `signoff run signoff/wurch.toml`, with each mismatch sample
-counted at the feedthrough bench's time, is about 54 CPU minutes for its rows and 12 for its
-faults, of which the longest fault takes 5 minutes on its thread.
-`signoff run signoff/wurch_core.toml` takes about 15 s.
+| cancel_from_true_output | feedthrough row (-46.2 to -44.8 dB) | 118 s |
+| copy_pair_swapped | feedthrough row (-46.2 to -44.8 dB) | 120 s |
+| copy_pair_swapped_in_model | model_feedthrough row (-46.2 to -44.8 dB) | 657 s |
+| model_cancel_sign | `make model-test` | once |
+| cascode_on_filter | step_error row (6.8 to 8.6 mV) | 378 s, after `make layout-extract` |
+| leg_on_in_power_down | powerdown row (124.1 to 124.9 uA) | 23 s |
+| bias_start_up_removed | wake_copy row (0 dB at every corner) | 213 s |
+| missing_via (`signoff/wurch_core.toml`) | lvs | 6 s |
 
 ## Continuous integration
 
-`.ci/run` was run on a clean clone with an empty HOME on 8 cores. Two runs are recorded.
+`.ci/run` was run on a clean clone with an empty HOME on 8 cores, with no other simulation on the
+machine for the last run.
 
 | Commit | Wall time | CPU time | Result |
 |---|---|---|---|
 | 44695ed (buffer without memory) | 61.7 min | 266 min | exit 0, SIGNOFF PASS on both configurations, 6 of 6 planted faults caught |
 | e7a6624 (power-down) | 83.9 min | 374 min | exit 0, SIGNOFF PASS on both configurations, 7 of 7 planted faults caught |
+| 1609c5d (copy bias, merged extraction) | 27.9 min | 145 min | exit 0, SIGNOFF PASS on both configurations, 8 of 8 planted faults caught |
 
-The aim of 30 minutes is missed. In the second run `signoff run signoff/wurch.toml` took
-40.4 minutes for its rows and 42.4 for its faults. The fault copy_pair_swapped_in_model reran
-the model bench at the three corners one after another, which took about 45 minutes. A model
-sweep shared the machine for about 30 minutes of the rows, at low priority, and 5 of the
-faults. The sim run at ss_3v0_m40 took
-19 minutes of wall time. A run of the power-down commit before it (ff4c098) failed on signoff's
-30-minute limit for one run, at the sim run at ss and the model bench, while `make characterise`
-and other runs shared the machine. The model bench's wake-up deck was then cut to one circuit
-on a DC input.
-
-Both runs predate the merged extraction, the sim benches at reltol 1e-5 and the
-model_feedthrough bench, and no clean-clone run has been made since. The section "Benches"
-gives the CPU time of each bench and fault as they stand.
+In the last run `signoff run signoff/wurch.toml` took 16.0 minutes for its rows and 11.0 for its
+faults, whose longest path was copy_pair_swapped_in_model rerunning the model_feedthrough bench
+at the three corners. The aim of 30 minutes is met. The two earlier runs had other work on the
+machine, signoff's own extraction of the core and the model fault on the whole model bench.
 
 ## Model
 
