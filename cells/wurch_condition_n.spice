@@ -40,7 +40,7 @@ xload_n8 load_n7 drain_n avss sky130_fd_pr__res_high_po w=1.41 l=3.3
 * load make-up: half the tail current in at the top, the rest of 95 uA out below
 xgive_p drain_p condition_give avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=500 l=4 nf=12 ad=72.5 as=84.5833 pd=503.48 ps=587.393 $ half the tail current; long for its drain resistance at low vsd
 xgive_n drain_n condition_give avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=500 l=4 nf=12 ad=72.5 as=84.5833 pd=503.48 ps=587.393 $ matches give_p
-xmake_p make_p condition_ncomp avss avss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ 36 uA at tt
+xmake_p make_p condition_ncomp avss avss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ 37 uA at tt and 11 uA at ff
 xmake_cascode_p drain_p sink_cascode make_p avss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ keeps the load node off the make-up's drain resistance
 xmake_n make_n condition_ncomp avss avss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ matches make_p
 xmake_cascode_n drain_n sink_cascode make_n avss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ matches make_cascode_p

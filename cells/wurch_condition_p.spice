@@ -44,9 +44,9 @@ xload_n7 load_n6 load_n7 avss sky130_fd_pr__res_high_po w=1.41 l=3.3
 xload_n8 load_n7 avss avss sky130_fd_pr__res_high_po w=1.41 l=3.3
 
 * load make-up: a fifth of the tail back out, the rest of 95 uA in from ibias
-xtake_p drain_p gm_low avss avss sky130_fd_pr__nfet_g5v0d10v5 w=40.6 l=4 nf=2 ad=5.887 as=11.774 pd=41.18 ps=82.36 $ 15.5 uA
+xtake_p drain_p gm_low avss avss sky130_fd_pr__nfet_g5v0d10v5 w=40.6 l=4 nf=2 ad=5.887 as=11.774 pd=41.18 ps=82.36 $ 15.5 uA, a fifth of the tail
 xtake_n drain_n gm_low avss avss sky130_fd_pr__nfet_g5v0d10v5 w=40.6 l=4 nf=2 ad=5.887 as=11.774 pd=41.18 ps=82.36 $ matches take_p
-xmake_p make_p condition_comp avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 $ 33 uA at tt
+xmake_p make_p condition_comp avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 $ 36 uA at tt and 7 uA at ff
 xmake_cascode_p drain_p comp_cascode make_p avdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 $ keeps the load node off the make-up's drain resistance
 xmake_n make_n condition_comp avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 $ matches make_p
 xmake_cascode_n drain_n comp_cascode make_n avdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 $ matches make_cascode_p
@@ -58,8 +58,8 @@ xsource_p outp condition_pbias avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=75 l=1 n
 xsource_n outn condition_pbias avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=75 l=1 nf=3 ad=14.5 as=14.5 pd=101.16 ps=101.16 $ matches source_p
 
 * n-well junctions, 1 um beyond the diffusion
-xwell_p avss source_p sky130_fd_pr__model__parasitic__diode_pd2nw area=186.3 perim=67.8
-xwell_n avss source_n sky130_fd_pr__model__parasitic__diode_pd2nw area=186.3 perim=67.8
+xwell_p avss source_p sky130_fd_pr__model__parasitic__diode_pd2nw area=255.3 perim=87.8
+xwell_n avss source_n sky130_fd_pr__model__parasitic__diode_pd2nw area=255.3 perim=87.8
 xfollower_well_p avss outp sky130_fd_pr__model__parasitic__diode_pd2nw area=195.8 perim=61.8
 xfollower_well_n avss outn sky130_fd_pr__model__parasitic__diode_pd2nw area=195.8 perim=61.8
 .ends

@@ -12,9 +12,9 @@ xpair_in outn in source_in source_in sky130_fd_pr__pfet_g5v0d10v5 w=120 l=0.5 nf
 xpair_ref outp vcm source_ref source_ref sky130_fd_pr__pfet_g5v0d10v5 w=120 l=0.5 nf=6 ad=17.4 as=23.2 pd=121.74 ps=162.32 $ matches pair_in
 
 * load make-up: a fifth of the tail back out, the rest of 83 uA in from ibias
-xtake_n outn gm_low avss avss sky130_fd_pr__nfet_g5v0d10v5 w=35.4 l=4 nf=2 ad=5.133 as=10.266 pd=36.58 ps=73.16 $ 13.5 uA
+xtake_n outn gm_low avss avss sky130_fd_pr__nfet_g5v0d10v5 w=35.4 l=4 nf=2 ad=5.133 as=10.266 pd=36.58 ps=73.16 $ 13.5 uA, a fifth of the tail
 xtake_p outp gm_low avss avss sky130_fd_pr__nfet_g5v0d10v5 w=35.4 l=4 nf=2 ad=5.133 as=10.266 pd=36.58 ps=73.16 $ matches take_n
-xmake_n make_n invert_comp avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 $ 29 uA at tt
+xmake_n make_n invert_comp avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 $ 29 uA at tt and 5 uA at ff
 xmake_cascode_n outn comp_cascode make_n avdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 $ keeps the load node off the make-up's drain resistance
 xmake_p make_p invert_comp avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 $ matches make_n
 xmake_cascode_p outp comp_cascode make_p avdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 $ matches make_cascode_n
@@ -22,8 +22,8 @@ xmake_cascode_p outp comp_cascode make_p avdd sky130_fd_pr__pfet_g5v0d10v5 w=40 
 * n-well junctions, 1 um beyond the diffusion
 xcascode_well_in avss tail_in sky130_fd_pr__model__parasitic__diode_pd2nw area=689.3 perim=107.1
 xcascode_well_ref avss tail_ref sky130_fd_pr__model__parasitic__diode_pd2nw area=689.3 perim=107.1
-xwell_in avss source_in sky130_fd_pr__model__parasitic__diode_pd2nw area=244.6 perim=72.1
-xwell_ref avss source_ref sky130_fd_pr__model__parasitic__diode_pd2nw area=244.6 perim=72.1
+xwell_in avss source_in sky130_fd_pr__model__parasitic__diode_pd2nw area=199.3 perim=62.1
+xwell_ref avss source_ref sky130_fd_pr__model__parasitic__diode_pd2nw area=199.3 perim=62.1
 
 * degeneration, 10 units
 * Every resistor of the chain is the same 1.41/3.3 unit (about 1.04 kohm), so
