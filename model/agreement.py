@@ -1,4 +1,3 @@
-import math
 import os
 import sys
 from pathlib import Path
@@ -43,12 +42,7 @@ def main():
     sfdr = meas.sfdr_dbc(held, SIM_CYCLES)
 
     middle = fit.GRID.index(fit.VCM)
-    print(f"model_k_sample_db = {20 * math.log10(gates['k_sample']):.3f}")
-    print(f"model_k_cancel_db = {20 * math.log10(gates['k_cancel']):.3f}")
-    print(f"model_copy_gain_db = {20 * math.log10(abs(gates['copy_gain'])):.3f}")
-    print(f"model_copy_sign = {1 if gates['copy_gain'] > 0 else -1}")
-    print(f"model_copy_delay_ps = {gates['copy_delay'] * 1e12:.2f}")
-    print(f"model_c_hold_pf = {c_hold * 1e12:.4f}")
+    print("\n".join(fit.gate_figures(gates, c_hold)))
     print(f"model_ron_0v9_ohm = {table['ron'][middle]:.2f}")
     print(f"model_t_off_0v9_ps = {table['t_off'][middle] * 1e12:.2f}")
     print(f"model_pedestal_0v9_mv = {table['pedestal'][middle] * 1e3:.3f}")

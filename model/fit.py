@@ -233,3 +233,15 @@ if __name__ == "__main__":
     folder = Path(os.environ["SIGNOFF_DIR"])
     fit(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
         os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]))
+
+
+def gate_figures(gates, c_hold):
+    """The fitted couplings, copy and hold capacitance as `name = value` lines."""
+    return [
+        f"model_k_sample_db = {20 * math.log10(gates['k_sample']):.3f}",
+        f"model_k_cancel_db = {20 * math.log10(gates['k_cancel']):.3f}",
+        f"model_copy_gain_db = {20 * math.log10(abs(gates['copy_gain'])):.3f}",
+        f"model_copy_sign = {1 if gates['copy_gain'] > 0 else -1}",
+        f"model_copy_delay_ps = {gates['copy_delay'] * 1e12:.2f}",
+        f"model_c_hold_pf = {c_hold * 1e12:.4f}",
+    ]

@@ -121,12 +121,18 @@ def test_wake_up_missing_record_fails(tmp_path):
         fit.wake_up(tmp_path)
 
 
-def test_written_table_runs_in_the_model(tmp_path):
+def case_table():
+    """The table and gate couplings of the committed parameter case."""
     lines = (CASES / "model_parameters.txt").read_text().splitlines()
     rows = np.array([line.split() for line in lines if len(line.split()) == 6 and line[0] != "#"], dtype=float)
     table = {name: rows[:, column] for column, name in enumerate(("v", "ron", "t_off", "charge", "leak", "out"))}
     gates = {"k_sample": 2.7e-3, "k_cancel": 2.67e-3, "copy_gain": 1.0174, "copy_delay": 4.1e-10,
              "copy_lag_deg": 1.2, "gate_phase_deg": 0.3}
+    return table, gates
+
+
+def test_written_table_runs_in_the_model(tmp_path):
+    table, gates = case_table()
     path = tmp_path / "parameters.txt"
     fit.write_table(path, "tt_3v3_25", 3.3, 1.05e-12, 1.65, 4.495e-7, gates, table)
     assert "t_wake 4.495000e-07" in path.read_text().splitlines()
@@ -135,11 +141,7 @@ def test_written_table_runs_in_the_model(tmp_path):
 
 
 def test_table_without_wake_runs_the_feedthrough(tmp_path):
-    lines = (CASES / "model_parameters.txt").read_text().splitlines()
-    rows = np.array([line.split() for line in lines if len(line.split()) == 6 and line[0] != "#"], dtype=float)
-    table = {name: rows[:, column] for column, name in enumerate(("v", "ron", "t_off", "charge", "leak", "out"))}
-    gates = {"k_sample": 2.7e-3, "k_cancel": 2.67e-3, "copy_gain": 1.0174, "copy_delay": 4.1e-10,
-             "copy_lag_deg": 1.2, "gate_phase_deg": 0.3}
+    table, gates = case_table()
     path = tmp_path / "parameters.txt"
     fit.write_table(path, "tt_3v3_25", 3.3, 1.05e-12, 1.65, None, gates, table)
     text = path.read_text().splitlines()
