@@ -471,24 +471,27 @@ current is taken back out through an NMOS on the load node, and a cascoded PMOS 
 load's ibias current less four fifths of the tail, from a line that subtracts the two in the
 bias. In the NMOS stage half of the tail current comes in at the top through a long PMOS, and a
 cascoded NMOS takes out the load's ibias current less half the tail. Over the corners and the
-crossings the loads carry 78 to 87 uA (invert), 91 to 100 uA (first conditioning stage) and 92 to
+crossings the loads carry 76 to 87 uA (invert), 91 to 100 uA (first conditioning stage) and 92 to
 101 uA (second), against 83, 95 and 95 uA at tt before (``invert_load_ua``, ``first_load_ua`` and
 ``second_load_ua`` of the copy bench in ``make crossings``).
 
-The first cell had no cascodes. Its gm x R held within 0.6 % over temperature and process at
+The figures of the cuts that were replaced below come from decks on the cell or the chain alone,
+run at the corners and crossings while designing, which are not kept in the tree. The first cell
+had no cascodes. Its gm x R held within 0.6 % over temperature and process at
 3.0 V, but rose 10 % from 3.0 to 3.6 V, because the wide device and the NMOS mirror see the
 supply across their drains and the kit's 5 V devices at L = 0.5 um have a strong drain-voltage
 dependence. Cascodes on both, with gates from two-diode stacks that run at the cell's own
 current, keep each device at the drain voltage of the diode that it matches. The cell's gm x R
-of one unit now reads 0.1493 to 0.1529 over the corners and crossings (``gm_cell_gm_r`` of the
-gm_startup bench).
+of one unit now reads 0.1482 to 0.1537 over the corners and crossings (``gm_cell_gm_r`` of the
+gm_startup bench in ``make crossings``).
 
 The first make-up took the whole tail current back out through an NMOS on the PMOS stages'
 load nodes, which sit between 0.4 and 1.0 V. The kit's 5 V NMOS has 30 to 150 kohm of drain
 resistance there at 100 uA whatever its length, so it would have shunted the 8.3 kohm loads by
 5 to 25 %. The NMOS now carries a fifth of the tail, from a second line of the cell at a quarter
 of the density (``gm_low``), which also lifted its headroom at ff, 3.0 V, 125 C from 0.055 V to
-0.12 V. In the NMOS stage the make-up source sits 0.3 to 1.2 V below avdd. At L = 1 um it had
+0.16 V (``runs/headroom.txt``, whose least margin of 0.106 V is now the first conditioning
+pair's at ff, 3.6 V, 125 C). In the NMOS stage the make-up source sits 0.3 to 1.2 V below avdd. At L = 1 um it had
 54 kohm at ff, which cost 0.5 dB of copy gain there. At L = 4 um it has 430 to 730 kohm, and its
 500 um of width adds about 150 fF on each load node. The second stage's lead capacitor grew from
 48 to 283 fF to take the phase back to zero at tt, and the invert and first conditioning leads to

@@ -23,7 +23,7 @@ Section II.B, adapted to bulk CMOS with 5 V devices.
 ## Results
 
 The figures below come from `signoff run signoff/wurch.toml` and `signoff run
-signoff/wurch_core.toml` in the clean-clone CI run of 1609c5d (section "Continuous
+signoff/wurch_core.toml` in the clean-clone CI run of 9572dcd (section "Continuous
 integration"). In every bench the core (gates, clock sharpener, hold capacitor and buffer) is
 Magic's extraction of the drawn layout, with capacitance only and parallel fingers merged, and
 the copy chain, its bias and the wire estimates of `cells/wurch_wires.spice` outside the core are
@@ -34,26 +34,26 @@ copy chain ran from the constant ibias, on signoff's own extraction of the core 
 
 | Figure | Limit | tt_3v3_25 | ss_3v0_m40 | ff_3v6_125 | Bench | Before (tt/ss/ff) |
 |---|---|---|---|---|---|---|
-| feedthrough at hold, 9.53125 MHz (dB) | -60 or less | -86.3 | -80.0 | -72.8 | feedthrough | -82.0 / -70.0 / -66.8 |
-| feedthrough, worst of 30 mismatch samples (dB) | -52 or less | -71.8 | | | feedthrough | -78.0 |
-| feedthrough at out (dB) | | -86.5 | -81.8 | -72.9 | feedthrough | -79.8 / -69.6 / -67.0 |
-| feedthrough, .ac in hold, hold node at its transient level (dB) | | -98.2 | -77.2 | -75.1 | feedthrough | -79.8 / -68.8 / -67.8 |
-| copy gain, inb against in (dB) | | -0.06 | +0.08 | -0.48 | feedthrough | +0.15 / +1.14 / -1.28 |
-| copy phase error (degrees) | | -0.15 | +2.53 | -2.42 | feedthrough | -1.42 / +0.33 / -3.15 |
-| depth of cancellation, 20 log10 abs(1 - g exp(-j phi)) (dB) | -20 or less (project) | -43.3 | -26.9 | -23.4 | feedthrough | -30.3 / -17.8 / -16.3 |
+| feedthrough at hold, 9.53125 MHz (dB) | -60 or less | -86.8 | -79.4 | -73.0 | feedthrough | -82.0 / -70.0 / -66.8 |
+| feedthrough, worst of 30 mismatch samples (dB) | -52 or less | -71.9 | | | feedthrough | -78.0 |
+| feedthrough at out (dB) | | -87.4 | -81.1 | -73.0 | feedthrough | -79.8 / -69.6 / -67.0 |
+| feedthrough, .ac in hold, hold node at its transient level (dB) | | -98.2 | -76.8 | -75.3 | feedthrough | -79.8 / -68.8 / -67.8 |
+| copy gain, inb against in (dB) | | -0.05 | +0.08 | -0.48 | feedthrough | +0.15 / +1.14 / -1.28 |
+| copy phase error (degrees) | | -0.01 | +2.69 | -2.30 | feedthrough | -1.42 / +0.33 / -3.15 |
+| depth of cancellation, 20 log10 abs(1 - g exp(-j phi)) (dB) | -20 or less (project) | -44.6 | -26.4 | -23.6 | feedthrough | -30.3 / -17.8 / -16.3 |
 | feedthrough, cancelling input on mid-rail (dB) | | -51.4 | -52.2 | -50.5 | feedthrough_reference | -51.4 / -52.2 / -50.5 |
 | feedthrough null case, DC input (dB) | -80 or less | -135.9 | -141.0 | -130.4 | feedthrough_reference | -135.5 / -141.2 / -129.6 |
-| held sample after a full-scale step of in in the middle of its hold, either way (mV) | 0.39 or less (project) | 0.095 | 0.087 | 0.180 | hold_step | |
-| the same, step up and step down (mV) | | +0.090, -0.095 | +0.049, -0.087 | +0.080, -0.180 | hold_step | |
-| SFDR at 1.09375 MHz (dBc) | 58 or more | 74.4 | 61.2 | 68.7 | sim | 76.6 / 62.2 / 68.8 |
+| held sample after a full-scale step of in in the middle of its hold, either way (mV) | 0.39 or less (project) | 0.096 | 0.090 | 0.180 | hold_step | |
+| the same, step up and step down (mV) | | +0.094, -0.096 | +0.056, -0.090 | +0.081, -0.180 | hold_step | |
+| SFDR at 1.09375 MHz (dBc) | 58 or more | 74.4 | 61.1 | 68.6 | sim | 76.6 / 62.2 / 68.8 |
 | SFDR at 1.09375 MHz, ff, 125 C, 3.0 V (dBc) | 58 or more | | | 78.4 | sim | 76.2 |
-| SFDR at 9.53125 MHz (dBc) | 58 or more, stretch (project) | 64.9 | 57.9 | 67.9 | sim_9m5 | 65.0 / 58.1 / 68.3 |
+| SFDR at 9.53125 MHz (dBc) | 58 or more, stretch (project) | 64.7 | 57.9 | 67.9 | sim_9m5 | 65.0 / 58.1 / 68.3 |
 | supply current (mA) | 2.5 or less at tt | 1.79 | 1.68 | 1.98 | sim | 1.43 / 1.39 / 1.49 |
 | phi fall time at the sampling gate (ns) | | 0.033 | 0.029 | 0.041 | sim | 0.033 / 0.029 / 0.041 |
 | phib rise less phi fall (ps) | | 10 | 8 | 17 | sim | 10 / 8 / 17 |
-| model feedthrough, 9.53125 MHz (dB) | -60 or less (project) | -86.2 | -80.0 | -72.8 | model_feedthrough | -82.0 / -70.0 / -66.8 |
-| model feedthrough against the transistors (dB) | 3 or less | 0.12 | 0.02 | 0.02 | model | 0.05 / 0.02 / 0.01 |
-| model SFDR at 1.09375 MHz (dBc) | | 75.2 | 61.3 | 68.0 | model | 74.0 / 60.9 / 69.1 |
+| model feedthrough, 9.53125 MHz (dB) | -60 or less (project) | -86.7 | -79.4 | -73.0 | model_feedthrough | -82.0 / -70.0 / -66.8 |
+| model feedthrough against the transistors (dB) | 3 or less | 0.13 | 0.02 | 0.02 | model | 0.05 / 0.02 / 0.01 |
+| model SFDR at 1.09375 MHz (dBc) | | 74.9 | 61.3 | 68.3 | model | 74.0 / 60.9 / 69.1 |
 | droop at 125 C, larger of 0.5 V and 1.3 V (uV/ns) | 10 or less | 7.02 | 7.52 | 6.51 | droop | 7.05 / 7.56 / 6.53 |
 | droop null case (uV/ns) | 20 dB below 10 | 3e-11 | 3e-11 | 3e-11 | droop | 3e-11 |
 | track bandwidth, source to out (MHz) | 150 or more | 259 | 267 | 241 | bandwidth | 258 / 267 / 241 |
@@ -63,8 +63,8 @@ copy chain ran from the constant ibias, on signoff's own extraction of the core 
 | supply ripple at out in hold, 10 mV at 9.53125 MHz (dB) | -40 or less, stretch (project) | -32.4 | -32.9 | -31.3 | supply_rejection | -32.5 / -33.1 / -31.3 |
 | supply ripple on the hold node in hold (dB) | | -37.4 | -38.3 | -36.2 | supply_rejection | -37.3 / -38.2 / -36.1 |
 | supply ripple at out in track (dB) | | -37.7 | -37.9 | -36.9 | supply_rejection | -38.0 / -38.3 / -37.1 |
-| avdd current with pd high, clk running (uA) | 1 or less (project) | 0.039 | 0.027 | 0.107 | powerdown | 0.031 / 0.024 / 0.096 |
-| ibias level in power-down against awake (mV) | | +0.002 | +0.002 | +0.021 | powerdown | +0.012 / +0.003 / +0.022 |
+| avdd current with pd high, clk running (uA) | 1 or less (project) | 0.036 | 0.027 | 0.107 | powerdown | 0.031 / 0.024 / 0.096 |
+| ibias level in power-down against awake (mV) | | +0.011 | +0.002 | +0.023 | powerdown | +0.012 / +0.003 / +0.022 |
 | wake-up, pd falling to held samples within half an LSB (us) | 2 or less (project) | 0.60 | 0.75 | 0.55 | wakeup | 0.60 / 0.70 / 0.55 |
 | woken copy against one that never slept, from 1 us after pd falls (dB) | -40 or less (project) | -76.9 | -46.5 | -100.5 | wakeup | |
 | constant-gm cell's start, the later of a supply ramp and pd falling (us) | 2 or less (project) | 0.65 | 0.90 | 0.75 | gm_startup | |
@@ -74,22 +74,22 @@ copy chain ran from the constant ibias, on signoff's own extraction of the core 
 
 Every locked row and every project row is met at every corner. The stretch rows of the
 specification are feedthrough of -66 dB, met at every corner, and SFDR of 64 dBc, missed at ss
-(61.2 dBc) after four recorded attempts (design notes, "Second harmonic at ss", and
+(61.1 dBc) after four recorded attempts (design notes, "Second harmonic at ss", and
 `signoff/pending`). Of the project's stretch rows, SFDR at 9.53125 MHz is met at tt and ff and
-missed at ss by 0.14 dB, inside the 1.4 dB by which SFDR moves between reltol 1e-5 and 2e-5 at
+missed at ss by 0.11 dB, inside the 1.4 dB by which SFDR moves between reltol 1e-5 and 2e-5 at
 ss (design notes, "Merged extraction and the SFDR scatter"), and supply ripple at out is missed
 at every corner. Both are listed in `signoff/pending`.
 
 The copy chain's tails come from the constant-gm cell `wurch_gm`, so each stage's gm x RS
 follows the resistors, and make-up currents keep each load at its ibias current (design notes,
 "Copy gain that tracks the resistors"). The copy gain now spans -0.48 to +0.08 dB over the
-corners in place of -1.28 to +1.14 dB, the depth of cancellation is 23 dB or more, feedthrough
-gained 4 to 10 dB, and a full-scale step of in during a hold leaves 0.18 mV or less on that
+corners in place of -1.28 to +1.14 dB, the depth of cancellation is 23.6 dB or more, feedthrough
+gained 4.8 to 9.4 dB, and a full-scale step of in during a hold leaves 0.18 mV or less on that
 sample. The make-up currents, the second stage's larger tails and the cell add 0.36 mA at tt.
-The worst mismatch sample of the feedthrough row moved from -78.0 to -71.8 dB, and the samples
+The worst mismatch sample of the feedthrough row moved from -78.0 to -71.9 dB, and the samples
 were not examined further. At the crossings that the corners leave out (`make crossings`,
 `runs/crossings.txt`), the copy gain stays within 0.3 dB of its tt value at ten of the fourteen
-points and reads -0.59 to +0.29 dB, and the depth of cancellation is -22.1 dB or less at every
+points and reads -0.59 to +0.29 dB, and the depth of cancellation is -22.2 dB or less at every
 point. The four points that miss the 0.3 dB aim are listed in `signoff/pending`.
 
 Droop is judged at 125 C at every corner, so its columns are tt, ss and ff transistors at 125 C.
@@ -267,29 +267,30 @@ side by side. In the CI run below each planted fault was caught at every corner:
 
 | Fault | Caught by (tt / ss / ff) | Wall time for its three corners |
 |---|---|---|
-| cancel_from_true_output | feedthrough row (-46.2 to -44.8 dB) | 118 s |
-| copy_pair_swapped | feedthrough row (-46.2 to -44.8 dB) | 120 s |
-| copy_pair_swapped_in_model | model_feedthrough row (-46.2 to -44.8 dB) | 657 s |
+| cancel_from_true_output | feedthrough row (-46.2 to -44.8 dB) | 137 s |
+| copy_pair_swapped | feedthrough row (-46.2 to -44.8 dB) | 133 s |
+| copy_pair_swapped_in_model | model_feedthrough row (-46.2 to -44.8 dB) | 656 s |
 | model_cancel_sign | `make model-test` | once |
-| cascode_on_filter | step_error row (6.8 to 8.6 mV) | 378 s, after `make layout-extract` |
-| leg_on_in_power_down | powerdown row (124.1 to 124.9 uA) | 23 s |
-| bias_start_up_removed | wake_copy row (0 dB at every corner) | 213 s |
+| cascode_on_filter | step_error row (6.8 to 8.6 mV) | 380 s, after `make layout-extract` |
+| leg_on_in_power_down | powerdown row (124.1 to 124.9 uA) | 28 s |
+| bias_start_up_removed | wake_copy row (0 dB at every corner) | 227 s |
 | missing_via (`signoff/wurch_core.toml`) | lvs | 6 s |
 
 ## Continuous integration
 
 `.ci/run` was run on a clean clone with an empty HOME on 8 cores, with no other simulation on the
-machine for the last run.
+machine for the last two runs.
 
 | Commit | Wall time | CPU time | Result |
 |---|---|---|---|
 | 44695ed (buffer without memory) | 61.7 min | 266 min | exit 0, SIGNOFF PASS on both configurations, 6 of 6 planted faults caught |
 | e7a6624 (power-down) | 83.9 min | 374 min | exit 0, SIGNOFF PASS on both configurations, 7 of 7 planted faults caught |
 | 1609c5d (copy bias, merged extraction) | 27.9 min | 145 min | exit 0, SIGNOFF PASS on both configurations, 8 of 8 planted faults caught |
+| 9572dcd (the same with the resized pairs' n-well junctions) | 24.0 min | 117 min | exit 0, SIGNOFF PASS on both configurations, 8 of 8 planted faults caught |
 
-In the last run `signoff run signoff/wurch.toml` took 16.0 minutes for its rows and 11.0 for its
+In the last run `signoff run signoff/wurch.toml` took 12.2 minutes for its rows and 11.0 for its
 faults, whose longest path was copy_pair_swapped_in_model rerunning the model_feedthrough bench
-at the three corners. The aim of 30 minutes is met. The two earlier runs had other work on the
+at the three corners. The aim of 30 minutes is met. The first two runs had other work on the
 machine, signoff's own extraction of the core and the model fault on the whole model bench.
 
 ## Model
