@@ -208,3 +208,32 @@ def test_garbled_wakeup_samples_fail(tmp_path):
                        | {"ff_3v6_125": "datasheet_wakeup_garbled.txt"})
     with pytest.raises(datasheet.GarbledInput, match="wakeup_samples.txt: line 5"):
         datasheet.wakeup_curve(runs, tmp_path)
+
+
+def test_every_row_has_a_line_in_the_performance_table(tmp_path):
+    runs = run_folders(tmp_path, {})
+    datasheet.performance(runs)
+    names = {spec["name"] for spec in runs.specs}
+    assert {"cancellation_depth", "hold_step", "wake_copy", "bias_start"} <= names
+    assert not [note for note in runs.notes if "no line in the performance table" in note]
+
+
+def test_performance_lines_of_the_copy_bias(tmp_path):
+    figures = {}
+    for corner, depth, step, wake, start in zip(CORNERS, (-31.2, -22.4, -19.6), (0.114, 0.385, 0.41),
+                                                (-87.5, -41.0, -24.8), (0.79, None, 0.66)):
+        figures[("feedthrough", corner)] = {"cancellation_depth_db": depth}
+        figures[("hold_step", corner)] = {"hold_step_mv": step}
+        figures[("wakeup", corner)] = {"wake_copy_db": wake}
+        if start is not None:
+            figures[("gm_startup", corner)] = {"gm_start_us": start}
+    rows = table_rows(datasheet.performance(run_folders(tmp_path, figures)))
+    depth = next(row for label, row in rows.items() if label.startswith("Depth of cancellation"))
+    assert depth == ["-20 or less (project)", "-31.2", "-22.4", "-19.6", "extracted core", "1", "missed at ff_3v6_125"]
+    step = next(row for label, row in rows.items() if label.startswith("Held sample after a full-scale step"))
+    assert step == ["0.39 or less (project)", "0.114", "0.385", "0.410", "extracted core", "1",
+                    "missed at ff_3v6_125"]
+    assert rows["Woken copy against one that never slept (dB)"][:4] == ["-40 or less (project)", "-87.5", "-41.0",
+                                                                        "-24.8"]
+    assert rows["Start of the copy bias, supply ramp or pd (us)"] == ["2 or less (project)", "0.79", "", "0.66",
+                                                                      "schematic", "1", "met"]
