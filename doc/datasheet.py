@@ -1,5 +1,4 @@
 import argparse
-import cmath
 import csv
 import json
 import math
@@ -49,7 +48,7 @@ LOGS = ("run.log", "post.log", "command.log")
 FIGURE_LINE = re.compile(r"^([A-Za-z_]\w*)\s+=(.*)$")
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 RUN_SUFFIX = re.compile(r"_([A-Za-z][A-Za-z0-9]*)_(-?\d+(?:\.\d+)?)")
-CHARACTERISE = ("transfer", "powerup", "noise", "droop", "ron_devices", "ibias", "feedthrough_sweep")
+CHARACTERISE = ("transfer", "powerup", "noise", "droop", "ron_devices", "ibias", "feedthrough_sweep", "copy")
 SWEEP_COLUMNS = ("corner", "amplitude_dbfs", "frequency_hz", "cycles", "sfdr_dbc")
 WIDTH = 100
 
@@ -563,11 +562,13 @@ def block_diagram():
         "                  v                               ^ clk           = Ch 1 pF",
         "    vcm ----> invert ==> condition 1 ==> condition 2 ---inb---> cancelling gate (always off) --+",
         "              (PMOS)     (PMOS, PMOS SF)  (NMOS, NMOS SF) --inbt--> dummy gate (always off)",
-        "    ibias --> bias mirrors --> invert tails, conditioning stages, buffer (own filtered leg)",
+        "    ibias --> bias mirrors --> loads' make-up currents, followers, cascodes, buffer legs",
+        "    constant-gm cell --> tails of the invert and conditioning stages",
         "",
     ] + paragraph(
         "The core (sampling, cancelling and dummy gates, clock sharpener, hold capacitor and buffer) is one",
-        "drawn cell, wurch_core. The copy chain and the bias mirrors are placed outside it.",
+        "drawn cell, wurch_core. The copy chain, the constant-gm cell and the bias mirrors are placed outside",
+        "it.",
     )
 
 
@@ -630,7 +631,7 @@ def runs_table(runs):
                    "bench, and the model bench",
         "core": "DRC, LVS and extraction of the drawn core, and its track bandwidth",
         "characterise": "transfer, power-up, noise, droop against temperature, device on-resistance, "
-                        "bias current and feedthrough against frequency",
+                        "bias current, feedthrough against frequency and the copy against temperature",
         "model": "SFDR of the real-number model over amplitude and frequency, 1,024 samples",
     }
     rows = [[RUN_NUMBERS[name], f"``{command}``", contents[name], results[name]] for name, command in RUNS.items()]
@@ -946,16 +947,20 @@ def wakeup_curve(runs, doc):
         "Made by doc/datasheet.py from the wakeup bench of signoff run signoff/wurch.toml."))
 
 
-def droop_points(runs, corner):
-    """(temperature, droop) of the droop runs of make characterise at one corner."""
+def temperature_points(runs, bench, name, corner):
+    """(temperature, figure) of the runs of make characterise at one corner, swept in temperature alone."""
     found = []
-    for point in runs.points("characterise", "droop"):
+    for point in runs.points("characterise", bench):
         temps = [value for key, value in point.at if key == "temp"]
         if point.corner == corner and point.sample is None and len(point.at) == 1 and temps:
-            value = runs.value("characterise", "droop", "droop_uv_per_ns", point)
+            value = runs.value("characterise", bench, name, point)
             if value is not None:
                 found.append((temps[0], value))
     return sorted(found)
+
+
+def droop_points(runs, corner):
+    return temperature_points(runs, "droop", "droop_uv_per_ns", corner)
 
 
 def droop_curve(runs, doc):
@@ -1206,26 +1211,23 @@ def cancellation(runs):
         "for High-speed Track-and-Hold Amplifiers in 45nm CMOS SOI\", Section II.B. With a coupling ratio k of",
         "the off sampling gate to the hold capacitor and a copy of gain g and phase error phi on the",
         "cancelling gate, the residual feedthrough is ``k |1 - g exp(-j phi)|``. The uncancelled feedthrough k",
-        "comes from the reference bench, whose cancelling input sits on mid-rail, and the copy's gain and",
-        "phase from the feedthrough bench. The table compares the residual computed from them with the",
-        "feedthrough that was simulated.",
+        "comes from the reference bench, whose cancelling input sits on mid-rail, and the copy's gain, its",
+        "phase and the depth of cancellation ``20 log |1 - g exp(-j phi)|`` from the feedthrough bench. The",
+        "table compares k plus that depth with the feedthrough that was simulated. The bias that holds the",
+        "depth over the corners is described under `Copy bias`_.",
     )
-    raw, residual, computed = {}, {}, {}
+    depth = figure_line(runs, "signoff", "feedthrough", "cancellation_depth_db", "``20 log |1 - g exp(-j phi)|`` (dB)",
+                        "{:.1f}")
+    raw, computed = {}, {}
     for corner in CORNERS:
-        point = Point(corner)
-        k = runs.value("signoff", "feedthrough_reference", "feedthrough_nocancel_db", point)
-        gain = runs.value("signoff", "feedthrough", "copy_gain_db", point)
-        phase = runs.value("signoff", "feedthrough", "copy_phase_deg", point)
-        if present(gain, phase):
-            residual[corner] = 20 * math.log10(abs(1 - 10 ** (gain / 20) * cmath.exp(-1j * math.radians(phase))))
-            if k is not None:
-                computed[corner] = k + residual[corner]
-        raw[corner] = k
+        raw[corner] = runs.value("signoff", "feedthrough_reference", "feedthrough_nocancel_db", Point(corner))
+        if present(raw[corner], depth.values[corner]):
+            computed[corner] = raw[corner] + depth.values[corner]
     lines += figure_table([
         Line("Feedthrough, cancelling input on mid-rail (dB)", raw, "{:.1f}", "extracted core", "signoff"),
         figure_line(runs, "signoff", "feedthrough", "copy_gain_db", "Copy gain g (dB)", "{:+.2f}"),
         figure_line(runs, "signoff", "feedthrough", "copy_phase_deg", "Copy phase error phi (degrees)", "{:+.2f}"),
-        Line("``20 log |1 - g exp(-j phi)|`` (dB)", residual, "{:.1f}", "computed", "signoff"),
+        depth,
         Line("Feedthrough computed (dB)", computed, "{:.1f}", "computed", "signoff"),
         figure_line(runs, "signoff", "feedthrough", "feedthrough_db", "Feedthrough simulated (dB)", "{:.1f}"),
     ])
@@ -1299,10 +1301,10 @@ def bias_points(runs):
 
 def rate_and_bias(runs):
     lines = heading("Rate and bias", "~") + paragraph(
-        "WURCH runs at the 20 MS/s that the converter needs and no faster. Every current is mirrored from",
-        "ibias, so the supply current and the track bandwidth fall with the bias, and a slower converter can",
-        "scale ibias down with the bandwidth that it needs. The ibias bench runs the whole circuit in track",
-        "at several bias currents.",
+        "WURCH runs at the 20 MS/s that the converter needs and no faster. Every current but the tails of the",
+        "copy chain is mirrored from ibias, so the supply current and the track bandwidth fall with the bias,",
+        "and a slower converter can scale ibias down with the bandwidth that it needs. The ibias bench runs",
+        "the whole circuit in track at several bias currents.",
     )
     rows = []
     for current, tag in bias_points(runs):
@@ -1320,6 +1322,100 @@ def rate_and_bias(runs):
             f"{half[1]:.2f} mA and the track bandwidth from {half[2]:.0f} to {half[3]:.0f} MHz.",
         )
     return lines
+
+
+def copy_bias(runs):
+    lines = heading("Copy bias", "-") + paragraph(
+        "Each stage of the copy chain is a degenerated pair with a gain of RL / (RS + 2 / gm). With its tail",
+        "mirrored from the constant 10 uA of ibias, gm x RS would move with mobility, threshold and the",
+        "resistor corner, and the copy gain and the depth of cancellation with it. The tails of the three",
+        "stages are therefore taken from a constant-gm cell (wurch_gm), a beta multiplier whose diode's gm",
+        "is set by eight units of the chain's res_high_po resistor. Each pair runs at the current density of",
+        "that diode, so its gm x RS is a ratio of device widths and unit counts. The cell is cascoded so that",
+        "its gm x R holds over the supply.",
+    ) + paragraph(
+        "The cell's current moves with mobility and sheet resistance, and a load that carried it would move",
+        "its DC level and take the headroom of the stage that follows. Each load node therefore has a",
+        "make-up current that returns the load to its ibias current. In the PMOS stages an NMOS on the",
+        "cell's second line, which runs at a quarter of the density, takes a fifth of the tail out again, and",
+        "a cascoded PMOS supplies the load's ibias current less four fifths of the tail. In the NMOS stage",
+        "half the tail enters at the top through a long PMOS, and a cascoded NMOS removes the load's ibias",
+        "current less half the tail. The buffer keeps its legs from ibias, because droop and track bandwidth",
+        "want a constant current.",
+    ) + paragraph(
+        "A beta multiplier also has a stable state at zero current. While the cell's output line sits below",
+        "an NMOS threshold, a weak PMOS pulls a sense node high, and two small NMOS pull the diode's gate and",
+        "the cascode gate down until the loop runs. The pull-up is off in power-down, where the cell is off",
+        "with the rest of the bias. The gm_startup bench runs the cell and the bias alone, three times: from a",
+        "1 us ramp of avdd and the reference, from pd falling after an operating point in power-down, and",
+        "never asleep. Each start is the last time that the cell's current leaves 1 % of the cell that never",
+        "slept, counted from the start of the ramp and from the fall of pd, and the bias_start row takes the",
+        "later of the two.",
+    ) + paragraph(
+        "A dead cell would not fail the wake-up row, because the copy only cancels feedthrough, and a woken",
+        "circuit without it still holds its samples within half an LSB of one that never slept. The wakeup",
+        f"bench therefore also fits the {SIM_TONES['sim'] / 1e6:g} MHz tone of inb in the woken circuit less",
+        "that in the circuit that never slept, from 1 us after pd falls, in dB of the latter.",
+    ) + paragraph(
+        "The feedthrough bench fits the copy's gain g and phase error phi on inb against in, and the depth of",
+        "cancellation follows as ``20 log |1 - g exp(-j phi)|``. The hold_step bench steps in by full scale in",
+        "the middle of a hold, from 0.5 to 1.3 V and from 1.3 to 0.5 V, and compares that held sample with a",
+        "circuit left at the level before the step.",
+    )
+
+    lines += figure_table([
+        figure_line(runs, "signoff", "feedthrough", "cancellation_depth_db", "Depth of cancellation (dB)",
+                    "{:.1f}"),
+        figure_line(runs, "signoff", "feedthrough", "copy_gain_db", "Copy gain g (dB)", "{:+.2f}"),
+        figure_line(runs, "signoff", "feedthrough", "copy_phase_deg", "Copy phase error phi (degrees)", "{:+.2f}"),
+        figure_line(runs, "signoff", "hold_step", "hold_step_up_mv",
+                    "Held sample after a step of in during its hold, 0.5 to 1.3 V (mV)", "{:+.3f}"),
+        figure_line(runs, "signoff", "hold_step", "hold_step_down_mv", "The same, 1.3 to 0.5 V (mV)", "{:+.3f}"),
+        figure_line(runs, "signoff", "gm_startup", "gm_cell_ua", "Current of the cell's diode (uA)", "{:.2f}",
+                    source="schematic"),
+        figure_line(runs, "signoff", "gm_startup", "gm_cell_gm_r", "gm of the diode times one unit resistor",
+                    "{:.4f}", source="schematic"),
+        figure_line(runs, "signoff", "gm_startup", "gm_pd_high_na", "Current of the cell's diode, pd high (nA)",
+                    "{:.2g}", source="schematic"),
+        figure_line(runs, "signoff", "gm_startup", "gm_ramp_start_us", "Start from the supply ramp (us)", "{:.2f}",
+                    source="schematic"),
+        figure_line(runs, "signoff", "gm_startup", "gm_pd_start_us", "Start after pd falls (us)", "{:.2f}",
+                    source="schematic"),
+        figure_line(runs, "signoff", "gm_startup", "gm_start_us", "Later of the two starts (us)", "{:.2f}",
+                    source="schematic"),
+        figure_line(runs, "signoff", "wakeup", "wake_copy_db", "Woken copy less one that never slept (dB)",
+                    "{:.1f}"),
+        figure_line(runs, "signoff", "wakeup", "wake_copy_gain_db", "Woken copy against one that never slept (dB)",
+                    "{:+.3f}"),
+    ], limits=True)
+    if "Start-up of the copy bias" in runs.drawn:
+        lines += paragraph("The cell's current at each start is drawn under `Start-up of the copy bias`_.")
+    return lines + copy_temperature(runs)
+
+
+def copy_temperature(runs):
+    gains = {corner: temperature_points(runs, "copy", "copy_gain_tran_db", corner) for corner in CORNERS}
+    phases = {corner: temperature_points(runs, "copy", "copy_phase_tran_deg", corner) for corner in CORNERS}
+    depths = {corner: temperature_points(runs, "copy", "copy_depth_db", corner) for corner in CORNERS}
+    temps = sorted({temp for points in depths.values() for temp, _ in points})
+    table = figure_table([figure_line(runs, "characterise", "copy", "copy_depth_db",
+                                      f"Depth of cancellation at {temp:g} C (dB)", "{:.1f}", source="schematic",
+                                      at=(("temp", temp),)) for temp in temps])
+    if not table:
+        return []
+    spread = []
+    for points, words, unit in ((gains, "the copy gain", "dB"), (phases, "its phase error", "degrees")):
+        values = [value for found in points.values() for _, value in found]
+        if values:
+            spread.append(f"{words} spans {min(values):+.2f} to {max(values):+.2f} {unit}")
+    summary = ("Over these temperatures and corners " + " and ".join(spread) + ".") if spread else None
+    curve = ("The curves are under `Copy gain against temperature`_."
+             if "Copy gain against temperature" in runs.drawn else None)
+    return heading("Copy against temperature", "~") + paragraph(
+        "The copy bench of make characterise runs the chain alone, with 150 fF on inb and on inbt, at the",
+        "transistors, supply and passives of each corner from -40 to 125 C. The copy is fitted on the last of",
+        "four periods of a full-scale 9.53125 MHz input, and its depth follows from the fitted gain and phase.",
+    ) + table + paragraph(summary, curve)
 
 
 def model(runs):
@@ -1380,7 +1476,7 @@ def model(runs):
 def datasheet(runs, doc):
     check_values(runs)
     sections = [overview(), block_diagram(), ports(), conditions(runs), performance(runs), curves(runs, doc),
-                layout(runs), converter_use(runs), cancellation(runs), model(runs)]
+                layout(runs), converter_use(runs), cancellation(runs), copy_bias(runs), model(runs)]
     lines = HEADER.splitlines() + [""] + [line for section in sections for line in section]
     while lines[-1] == "":
         lines.pop()

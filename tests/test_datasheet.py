@@ -237,3 +237,90 @@ def test_performance_lines_of_the_copy_bias(tmp_path):
                                                                         "-24.8"]
     assert rows["Start of the copy bias, supply ramp or pd (us)"] == ["2 or less (project)", "0.79", "", "0.66",
                                                                       "schematic", "1", "met"]
+
+
+def characterise_folders(root, bench, figures):
+    """Run folders of make characterise, from {folder name: {name: value}}, with the logs of a bench without a post."""
+    for name, values in figures.items():
+        folder = root / "characterise" / bench / "spec" / bench / name
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text("".join(f"{key} = {value}\n" for key, value in values.items()))
+
+
+COPY_BIAS = {
+    ("feedthrough", "tt_3v3_25"): {"cancellation_depth_db": -31.24, "copy_gain_db": 0.052, "copy_phase_deg": -1.61},
+    ("feedthrough", "ff_3v6_125"): {"cancellation_depth_db": -24.8, "copy_gain_db": -0.31, "copy_phase_deg": -2.87},
+    ("hold_step", "tt_3v3_25"): {"hold_step_up_mv": 0.1142, "hold_step_down_mv": -0.0981, "hold_step_mv": 0.1142},
+    ("hold_step", "ff_3v6_125"): {"hold_step_up_mv": 0.2013, "hold_step_down_mv": -0.4402, "hold_step_mv": 0.4402},
+    ("gm_startup", "tt_3v3_25"): {"gm_cell_ua": 12.0137, "gm_cell_gm_r": 0.14894, "gm_pd_high_na": 8.1e-12,
+                                  "gm_ramp_start_us": 0.665, "gm_pd_start_us": 0.0889, "gm_start_us": 0.665},
+    ("gm_startup", "ff_3v6_125"): {"gm_cell_ua": 14.644, "gm_cell_gm_r": 0.14902, "gm_pd_high_na": 4.8e-7,
+                                   "gm_ramp_start_us": 0.735, "gm_pd_start_us": 2.108, "gm_start_us": 2.108},
+    ("wakeup", "tt_3v3_25"): {"wake_copy_db": -87.52, "wake_copy_gain_db": 0.0012},
+    ("wakeup", "ff_3v6_125"): {"wake_copy_db": -24.8, "wake_copy_gain_db": -0.52},
+}
+
+
+def test_copy_bias_table_leaves_a_missing_corner_empty(tmp_path):
+    runs = run_folders(tmp_path, COPY_BIAS)
+    rows = table_rows(datasheet.copy_bias(runs))
+    assert rows["Depth of cancellation (dB)"] == ["-20 or less (project)", "-31.2", "", "-24.8", "extracted core", "1",
+                                                  "met"]
+    assert rows["Copy gain g (dB)"][1:4] == ["+0.05", "", "-0.31"]
+    assert rows["Held sample after a step of in during its hold, 0.5 to 1.3 V (mV)"][1:4] == ["+0.114", "", "+0.201"]
+    assert rows["The same, 1.3 to 0.5 V (mV)"][1:4] == ["-0.098", "", "-0.440"]
+    assert rows["Current of the cell's diode (uA)"] == ["", "12.01", "", "14.64", "schematic", "1", ""]
+    assert rows["gm of the diode times one unit resistor"][1:4] == ["0.1489", "", "0.1490"]
+    assert rows["Start from the supply ramp (us)"][1:4] == ["0.67", "", "0.73"]
+    assert rows["Start after pd falls (us)"][1:4] == ["0.09", "", "2.11"]
+    assert rows["Later of the two starts (us)"] == ["2 or less (project)", "0.67", "", "2.11", "schematic", "1",
+                                                    "missed at ff_3v6_125"]
+    assert rows["Woken copy less one that never slept (dB)"][-1] == "missed at ff_3v6_125"
+    assert "gm_startup: no run at ss_3v0_m40" in runs.missing["signoff"]
+
+
+def test_copy_bias_without_runs_keeps_its_text_and_no_table(tmp_path):
+    runs = run_folders(tmp_path, {})
+    lines = datasheet.copy_bias(runs)
+    assert lines[:2] == ["Copy bias", "---------"]
+    assert ".. list-table::" not in lines
+    for bench in ("feedthrough", "hold_step", "gm_startup", "wakeup"):
+        assert any(item.startswith(f"{bench}: no runs") for item in runs.missing["signoff"])
+
+
+def test_cancellation_adds_the_depth_to_the_raw_coupling(tmp_path):
+    figures = {key: values for key, values in COPY_BIAS.items() if key[0] == "feedthrough"}
+    figures[("feedthrough_reference", "tt_3v3_25")] = {"feedthrough_nocancel_db": -51.4}
+    figures[("feedthrough_reference", "ss_3v0_m40")] = {"feedthrough_nocancel_db": -52.2}
+    rows = table_rows(datasheet.cancellation(run_folders(tmp_path, figures)))
+    assert rows["Feedthrough computed (dB)"][:3] == ["-82.6", "", ""]
+    assert rows["``20 log |1 - g exp(-j phi)|`` (dB)"][:3] == ["-31.2", "", "-24.8"]
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_copy_against_temperature(tmp_path, swap):
+    low, high = (0.4121, -0.3668) if swap else (-0.3668, 0.4121)
+    gains = {"tt_3v3_25": (0.0049, low, 0.0312, 0.2415), "ss_3v0_m40": (high, -0.0213)}
+    temps = {"tt_3v3_25": ("-40.0", "125.0", "0.0", "25.0"), "ss_3v0_m40": ("-40.0", "125.0")}
+    figures = {}
+    for corner, values in gains.items():
+        for temp, gain in zip(temps[corner], values):
+            figures[f"{corner}_temp_{temp}"] = {"copy_gain_tran_db": gain, "copy_phase_tran_deg": -2.0 + gain,
+                                                "copy_depth_db": -25 - float(temp) / 100}
+    characterise_folders(tmp_path, "copy", figures)
+    runs = run_folders(tmp_path, {})
+    lines = datasheet.copy_temperature(runs)
+    rows = table_rows(lines)
+    assert list(rows) == ["Figure"] + [f"Depth of cancellation at {temp} C (dB)" for temp in (-40, 0, 25, 125)]
+    assert rows["Depth of cancellation at 125 C (dB)"] == ["-26.2", "-26.2", "", "schematic", "3"]
+    assert rows["Depth of cancellation at 0 C (dB)"][:3] == ["-25.0", "", ""]
+    text = " ".join(" ".join(lines).split())
+    assert "the copy gain spans -0.37 to +0.41 dB and its phase error spans -2.37 to -1.59 degrees" in text
+    assert "copy: no run at ff_3v6_125 temp=-40" in runs.missing["characterise"]
+
+
+def test_garbled_copy_run_fails(tmp_path):
+    characterise_folders(tmp_path, "copy", {"tt_3v3_25_temp_-40.0": {"copy_gain_tran_db": 0.0049,
+                                                                     "copy_depth_db": "-2x.9"}})
+    with pytest.raises(datasheet.GarbledInput, match="copy_depth_db"):
+        datasheet.copy_temperature(run_folders(tmp_path, {}))
