@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 import meas  # noqa: E402
 from meas import MeasurementError  # noqa: E402
+from meas.checks import trace  # noqa: E402
 
 CONFIG = "signoff/wurch.toml"
 CORE_CONFIG = "signoff/wurch_core.toml"
@@ -43,6 +44,10 @@ SIM_SAMPLES = 128
 SIM_SETTLING_CLOCKS = 20
 SUPPLY_RIPPLE = 10e-3
 SUPPLY_TONE = 9.53125e6
+STARTUP_COLUMNS = ("v(avdd1)", "v(pd2)", "cell1", "cell2", "cell3")
+START_TOLERANCE = 0.01
+START_AGREEMENT_US = 0.005
+STARTUP_AXIS = 2.5
 
 LOGS = ("run.log", "post.log", "command.log")
 FIGURE_LINE = re.compile(r"^([A-Za-z_]\w*)\s+=(.*)$")
@@ -986,6 +991,155 @@ def droop_curve(runs, doc):
         "make characterise."))
 
 
+def copy_curve(runs, doc):
+    figures = (("copy_gain_tran_db", "copy_gain_db", "copy gain (dB)"),
+               ("copy_phase_tran_deg", "copy_phase_deg", "copy phase error (degrees)"))
+    curves = {(corner, name): temperature_points(runs, "copy", name, corner)
+              for corner in CORNERS for full, small, _ in figures for name in (full, small)}
+    if not any(curves.values()):
+        return None
+    names = [name for full, small, _ in figures for name in (full, small)]
+    missing = [corner for corner in CORNERS if not any(curves[(corner, name)] for name in names)]
+    for corner in missing:
+        runs.lack("characterise", f"copy: no run at {corner}")
+
+    from matplotlib.figure import Figure
+    figure = Figure(figsize=(6.4, 5.6), dpi=100)
+    panels = figure.subplots(2, 1, sharex=True)
+    for axes, (full, small, label) in zip(panels, figures):
+        for corner in CORNERS:
+            for name, style in ((full, "o-"), (small, ":")):
+                if curves[(corner, name)]:
+                    axes.plot(*zip(*curves[(corner, name)]), style, color=COLOURS[corner])
+        axes.set_ylabel(label)
+        axes.grid(True, lw=0.3)
+    for corner in CORNERS:
+        panels[0].plot([], [], "-", color=COLOURS[corner], label=corner)
+    panels[0].plot([], [], "o-", color="black", label="full scale")
+    panels[0].plot([], [], ":", color="black", label="small signal")
+    panels[0].legend(fontsize=7, ncol=2)
+    panels[0].set_title("Copy on inb against in at 9.53125 MHz")
+    panels[1].set_xlabel("temperature (C)")
+    save(figure, doc / "copy_temperature.png")
+    return figure_block("copy_temperature.png", "Copy gain and phase against temperature", (
+        "Gain (top) and phase error (bottom) of the copy on inb against in at 9.53125 MHz, the copy chain alone "
+        "with 150 fF on inb and inbt, schematic, each corner's transistors, supply and passives at every "
+        "temperature. The solid lines come from the last period of a full-scale transient and the dotted lines "
+        "from an .ac run. " + (f"No run was found at {' and '.join(missing)}, so it has no curve. " if missing else "")
+        + "Made by doc/datasheet.py from the copy runs of make characterise."))
+
+
+@dataclass
+class Startup:
+    time: np.ndarray
+    fall: float
+    ramp_cell: np.ndarray
+    pd_cell: np.ndarray
+    awake_cell: np.ndarray
+    ramp_start: float | None
+    pd_start: float | None
+
+
+def start_time(t, cell, awake, tolerance=START_TOLERANCE):
+    """Last time that cell falls within tolerance of awake, or None where it ends outside or never left it."""
+    t, cell = trace(t, cell, "cell")
+    _, awake = trace(t, awake, "awake cell")
+    if (awake <= 0).any():
+        raise MeasurementError("the cell that never slept carries no current")
+    error = np.abs(cell / awake - 1)
+    outside = error >= tolerance
+    if outside[-1] or not outside.any():
+        return None
+    index = int(np.flatnonzero(outside[:-1] & ~outside[1:])[-1])
+    return float(t[index] + (tolerance - error[index]) * (t[index + 1] - t[index]) / (error[index + 1] - error[index]))
+
+
+def startup_record(runs, corner):
+    """The gm_startup record at one corner with its starts, which must agree with those that the run printed."""
+    folder = runs.run_folder("signoff", "gm_startup", Point(corner))
+    if folder is None:
+        return None
+    path = folder / "gm_startup.txt"
+    if not path.is_file():
+        runs.lack("signoff", f"gm_startup: no record {path}")
+        return None
+    record = meas.read_wrdata(path, STARTUP_COLUMNS)
+    t = record[record.scale]
+    fall = meas.single_edge(t, record["v(pd2)"], rising=False, name=f"{path}: v(pd2)")
+    ramp = start_time(t, record["cell1"], record["cell3"])
+    pd = start_time(t, record["cell2"], record["cell3"])
+    pd = None if pd is None else pd - fall
+    for name, start in (("gm_ramp_start_us", ramp), ("gm_pd_start_us", pd)):
+        logged = runs.value("signoff", "gm_startup", name, Point(corner))
+        if logged is None:
+            continue
+        if start is None or abs(start * 1e6 - logged) > START_AGREEMENT_US:
+            found = "no start" if start is None else f"{start * 1e6:.4f} us"
+            raise GarbledInput(f"{path}: the record gives {found} for {name}, but the run printed {logged:g}")
+    return Startup(t, fall, record["cell1"], record["cell2"], record["cell3"], ramp, pd)
+
+
+def startup_curve(runs, doc):
+    records, missing = {}, []
+    for corner in CORNERS:
+        record = startup_record(runs, corner)
+        if record is None:
+            missing.append(corner)
+        else:
+            records[corner] = record
+    if not records:
+        return None
+
+    from matplotlib.figure import Figure
+    figure = Figure(figsize=(6.4, 4.0), dpi=100)
+    ramp_axes, pd_axes = figure.subplots(1, 2, sharey=True)
+    top = STARTUP_AXIS * max(float(record.awake_cell[-1]) for record in records.values()) * 1e6
+    for corner, record in records.items():
+        colour = COLOURS[corner]
+        for axes, time, cell, start in ((ramp_axes, record.time, record.ramp_cell, record.ramp_start),
+                                        (pd_axes, record.time - record.fall, record.pd_cell, record.pd_start)):
+            axes.plot(time * 1e6, cell * 1e6, "-", color=colour, lw=1)
+            axes.axhline(record.awake_cell[-1] * 1e6, color=colour, ls=":", lw=0.8)
+            if start is not None:
+                axes.plot(start * 1e6, np.interp(start, time, cell) * 1e6, "o", mfc="none", color=colour)
+        ramp_axes.plot([], [], "-", color=colour, label=corner)
+
+    # each panel ends at twice its latest start, so that the settling is not lost in a long flat tail
+    for axes, starts, last in (
+            (ramp_axes, [record.ramp_start for record in records.values()],
+             min(record.time[-1] for record in records.values())),
+            (pd_axes, [record.pd_start for record in records.values()],
+             min(record.time[-1] - record.fall for record in records.values()))):
+        end = last if None in starts else min(last, 2 * max(starts))
+        axes.set_xlim(0, end * 1e6)
+        axes.grid(True, lw=0.3)
+    ramp_axes.set_ylim(0, top)
+    ramp_axes.set_xlabel("time from the start of the ramp (us)")
+    pd_axes.set_xlabel("time after pd falls (us)")
+    ramp_axes.set_ylabel("current of the cell's diode (uA)")
+    ramp_axes.set_title("1 us ramp of avdd", fontsize=10)
+    pd_axes.set_title("pd falling", fontsize=10)
+    ramp_axes.legend(fontsize=8, loc="lower right")
+    save(figure, doc / "bias_startup.png")
+
+    peak = max(float(max(record.ramp_cell.max(), record.pd_cell.max())) for record in records.values()) * 1e6
+    clipped = f"The axis is cut at {top:.0f} uA, below the peaks of up to {peak:.0f} uA. " if peak > top else ""
+    dead = []
+    for corner, record in records.items():
+        starts = [name for name, start in (("ramp", record.ramp_start), ("pd", record.pd_start)) if start is None]
+        if starts:
+            dead.append(f"{corner} ({' and '.join(starts)})")
+    stuck = (f"The cell is not within 1 % of the one that never slept at the end of the record at "
+             f"{' and '.join(dead)}. " if dead else "")
+    absent = f"No record was found at {' and '.join(missing)}, so it has no curve. " if missing else ""
+    return figure_block("bias_startup.png", "Start-up of the copy bias", (
+        "Current of the constant-gm cell's diode from the start of a 1 us ramp of avdd and the reference (left) "
+        "and after pd falls from an operating point in power-down (right), the cell and the bias alone, schematic, "
+        "one colour a corner. The level of a cell that never slept is dotted, and each start, the last time that "
+        "the current comes within 1 % of that level, is an open circle. " + clipped + stuck + absent +
+        "Made by doc/datasheet.py from the records of the gm_startup bench of signoff run signoff/wurch.toml."))
+
+
 CURVES = {
     "SFDR against input frequency": ("sfdr_frequency.png", sfdr_frequency_curve),
     "SFDR against amplitude": ("sfdr_amplitude.png", sfdr_amplitude_curve),
@@ -994,6 +1148,8 @@ CURVES = {
     "Settling after a step": ("step_settling.png", step_curve),
     "Wake-up after power-down": ("wakeup.png", wakeup_curve),
     "Droop against temperature": ("droop_temperature.png", droop_curve),
+    "Copy gain and phase against temperature": ("copy_temperature.png", copy_curve),
+    "Start-up of the copy bias": ("bias_startup.png", startup_curve),
 }
 
 
@@ -1376,7 +1532,7 @@ def copy_bias(runs):
         figure_line(runs, "signoff", "gm_startup", "gm_cell_gm_r", "gm of the diode times one unit resistor",
                     "{:.4f}", source="schematic"),
         figure_line(runs, "signoff", "gm_startup", "gm_pd_high_na", "Current of the cell's diode, pd high (nA)",
-                    "{:.2g}", source="schematic"),
+                    "{:.3f}", source="schematic"),
         figure_line(runs, "signoff", "gm_startup", "gm_ramp_start_us", "Start from the supply ramp (us)", "{:.2f}",
                     source="schematic"),
         figure_line(runs, "signoff", "gm_startup", "gm_pd_start_us", "Start after pd falls (us)", "{:.2f}",
@@ -1409,12 +1565,12 @@ def copy_temperature(runs):
         if values:
             spread.append(f"{words} spans {min(values):+.2f} to {max(values):+.2f} {unit}")
     summary = ("Over these temperatures and corners " + " and ".join(spread) + ".") if spread else None
-    curve = ("The curves are under `Copy gain against temperature`_."
-             if "Copy gain against temperature" in runs.drawn else None)
+    curve = ("The curves are under `Copy gain and phase against temperature`_."
+             if "Copy gain and phase against temperature" in runs.drawn else None)
     return heading("Copy against temperature", "~") + paragraph(
         "The copy bench of make characterise runs the chain alone, with 150 fF on inb and on inbt, at the",
-        "transistors, supply and passives of each corner from -40 to 125 C. The copy is fitted on the last of",
-        "four periods of a full-scale 9.53125 MHz input, and its depth follows from the fitted gain and phase.",
+        "transistors, supply and passives of each corner from -40 to 125 C. The copy is taken from the last",
+        "of four periods of a full-scale 9.53125 MHz input, and its depth follows from that gain and phase.",
     ) + table + paragraph(summary, curve)
 
 

@@ -1,6 +1,8 @@
 import importlib.util
+import math
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -11,6 +13,7 @@ datasheet = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(datasheet)
 
 CORNERS = datasheet.CORNERS
+meas = datasheet.meas
 
 
 def test_figures_of_a_log():
@@ -324,3 +327,102 @@ def test_garbled_copy_run_fails(tmp_path):
                                                                      "copy_depth_db": "-2x.9"}})
     with pytest.raises(datasheet.GarbledInput, match="copy_depth_db"):
         datasheet.copy_temperature(run_folders(tmp_path, {}))
+
+
+def test_start_time_of_an_exponential():
+    t = np.linspace(0, 2e-6, 2001)
+    cell = 10e-6 * (1 - np.exp(-t / 0.1e-6))
+    start = datasheet.start_time(t, cell, np.full_like(t, 10e-6))
+    assert start == pytest.approx(0.1e-6 * math.log(100), rel=1e-3)
+
+
+def test_start_time_is_the_last_exit_from_one_percent():
+    record = meas.read_wrdata(CASES / "gm_startup_small.txt")
+    t = record[record.scale]
+    assert datasheet.start_time(t, record["cell1"], record["cell3"]) == pytest.approx(0.696e-6, abs=1e-12)
+    assert datasheet.start_time(t, record["cell2"], record["cell3"]) == pytest.approx(1.116e-6, abs=1e-12)
+
+
+def test_start_time_of_a_cell_that_never_starts_or_never_left():
+    t = np.linspace(0, 1e-6, 11)
+    awake = np.full_like(t, 10e-6)
+    assert datasheet.start_time(t, np.zeros_like(t), awake) is None
+    assert datasheet.start_time(t, awake * 1.001, awake) is None
+    with pytest.raises(datasheet.MeasurementError, match="no current"):
+        datasheet.start_time(t, awake, np.zeros_like(t))
+
+
+STARTS = {"gm_ramp_start_us": 0.696, "gm_pd_start_us": 0.115}
+
+
+def startup_folders(tmp_path, records, figures=None):
+    runs = run_folders(tmp_path, {("gm_startup", corner): (figures or {}).get(corner, STARTS) for corner in records})
+    for corner, case in records.items():
+        if case is not None:
+            (tmp_path / "signoff" / "spec" / "gm_startup" / corner / "gm_startup.txt").write_text((CASES / case).read_text())
+    return runs
+
+
+def test_startup_record_has_the_printed_starts(tmp_path):
+    runs = startup_folders(tmp_path, {"tt_3v3_25": "gm_startup_small.txt"})
+    record = datasheet.startup_record(runs, "tt_3v3_25")
+    assert record.fall == pytest.approx(1.001e-6)
+    assert record.ramp_start == pytest.approx(0.696e-6)
+    assert record.pd_start == pytest.approx(0.115e-6)
+
+
+@pytest.mark.parametrize("figures, name", [
+    ({"gm_ramp_start_us": 0.115, "gm_pd_start_us": 0.696}, "gm_ramp_start_us"),
+    ({"gm_ramp_start_us": 0.696, "gm_pd_start_us": 0.230}, "gm_pd_start_us"),
+    ({"gm_ramp_start_us": 0.696, "gm_pd_start_us": 0.0588}, "gm_pd_start_us"),
+])
+def test_startup_record_that_disagrees_with_its_run_fails(tmp_path, figures, name):
+    runs = startup_folders(tmp_path, {"tt_3v3_25": "gm_startup_small.txt"}, {"tt_3v3_25": figures})
+    with pytest.raises(datasheet.GarbledInput, match=name):
+        datasheet.startup_record(runs, "tt_3v3_25")
+
+
+@pytest.mark.parametrize("case, match", [("gm_startup_garbled.txt", "line 41"), ("gm_startup_no_awake.txt", "cell3"),
+                                         ("empty.txt", "empty")])
+def test_garbled_startup_record_fails(tmp_path, case, match):
+    runs = startup_folders(tmp_path, {"tt_3v3_25": case})
+    with pytest.raises(datasheet.MeasurementError, match=match):
+        datasheet.startup_record(runs, "tt_3v3_25")
+
+
+def test_startup_curve_names_a_dead_cell_and_a_missing_corner(tmp_path):
+    runs = startup_folders(tmp_path, {"tt_3v3_25": "gm_startup_small.txt", "ff_3v6_125": "gm_startup_dead.txt"},
+                           {"ff_3v6_125": {"gm_ramp_start_us": 0.696}})
+    block = datasheet.startup_curve(runs, tmp_path)
+    assert (tmp_path / "bias_startup.png").stat().st_size > 0
+    caption = " ".join(" ".join(block).split())
+    assert "cut at 25 uA, below the peaks of up to 30 uA" in caption
+    assert "at the end of the record at ff_3v6_125 (pd)" in caption
+    assert "No record was found at ss_3v0_m40" in caption
+    assert "gm_startup: no runs" not in " ".join(runs.missing["signoff"])
+    assert "gm_startup: no run at ss_3v0_m40" in runs.missing["signoff"]
+
+
+def test_startup_curve_without_records_is_not_drawn(tmp_path):
+    runs = startup_folders(tmp_path, {"tt_3v3_25": None})
+    assert datasheet.startup_curve(runs, tmp_path) is None
+    assert not (tmp_path / "bias_startup.png").exists()
+    assert any(item.startswith("gm_startup: no record") for item in runs.missing["signoff"])
+
+
+def test_copy_curve(tmp_path):
+    characterise_folders(tmp_path, "copy", {
+        f"{corner}_temp_{temp}": {"copy_gain_tran_db": 0.1, "copy_phase_tran_deg": -2.0, "copy_gain_db": 0.2,
+                                  "copy_phase_deg": -1.7} for corner in CORNERS[:2] for temp in ("-40.0", "125.0")})
+    runs = run_folders(tmp_path, {})
+    block = datasheet.copy_curve(runs, tmp_path)
+    assert block[0] == ".. figure:: copy_temperature.png"
+    assert (tmp_path / "copy_temperature.png").stat().st_size > 0
+    assert "No run was found at ff_3v6_125, so it has no curve." in " ".join(" ".join(block).split())
+    assert "copy: no run at ff_3v6_125" in runs.missing["characterise"]
+
+
+def test_copy_curve_without_runs_is_not_drawn(tmp_path):
+    runs = run_folders(tmp_path, {})
+    assert datasheet.copy_curve(runs, tmp_path) is None
+    assert not (tmp_path / "copy_temperature.png").exists()

@@ -102,6 +102,26 @@ def hold_step_record(up, down, up_before, down_before, step=87.5e-9, stop=102e-9
     return names, list(zip(*columns))
 
 
+def startup_record(pd_cell=((0, 0), (1.002, 0), (1.02, 30), (1.06, 10), (1.08, 9), (1.12, 10), (2, 10))):
+    # piecewise linear in us and uA, on a 20 ns grid that holds every knot: the ramped cell comes
+    # within 1 % of 10 uA for the last time at 0.696 us, and the woken cell at 1.116 us, 0.115 us
+    # after pd falls through its half swing at 1.001 us
+    us, ua = 1e-6, 1e-6
+    knots = {
+        "v(avdd1)": ((0, 0), (1, HIGH), (2, HIGH)),
+        "v(pd2)": ((0, HIGH), (1.0, HIGH), (1.002, 0), (2, 0)),
+        "cell1": ((0, 0), (0.4, 0), (0.5, 15), (0.7, 10), (2, 10)),
+        "cell2": pd_cell,
+        "cell3": ((0, 10), (2, 10)),
+    }
+    t = np.union1d(np.round(np.arange(0, 2.0001, 0.02), 6), [1.002])
+    columns = [t * us]
+    for name, pairs in knots.items():
+        scale = 1 if name.startswith("v(") else ua
+        columns.append(np.interp(t, *zip(*pairs)) * scale)
+    return ["time", *knots], list(zip(*columns))
+
+
 def cases():
     names, rows = small_record()
     small = text(names, rows)
@@ -125,6 +145,10 @@ def cases():
         "hold_step_short.txt": text(*hold_step_record(0.31e-3, -0.12e-3, 0.0, 0.0, stop=100.2e-9)),
         "hold_step_garbled.txt": garbled(text(*hold_step_record(0.31e-3, -0.12e-3, 2e-6, -4e-6)), 9, 4),
         "hold_step_no_reference.txt": dropped(text(*hold_step_record(0.31e-3, -0.12e-3, 2e-6, -4e-6)), 7),
+        "gm_startup_small.txt": text(*startup_record()),
+        "gm_startup_dead.txt": text(*startup_record(pd_cell=((0, 0), (2, 0)))),
+        "gm_startup_garbled.txt": garbled(text(*startup_record()), 40, 3),
+        "gm_startup_no_awake.txt": dropped(text(*startup_record()), 5),
     }
 
 
