@@ -633,7 +633,7 @@ def runs_table(runs):
     }
     contents = {
         "signoff": "every bench of the sign-off on the whole circuit, 30 mismatch samples of the feedthrough "
-                   "bench, and the model bench",
+                   "bench, the model bench, and the start-up of the copy bias alone",
         "core": "DRC, LVS and extraction of the drawn core, and its track bandwidth",
         "characterise": "transfer, power-up, noise, droop against temperature, device on-resistance, "
                         "bias current, feedthrough against frequency and the copy against temperature",

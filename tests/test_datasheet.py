@@ -426,3 +426,11 @@ def test_copy_curve_without_runs_is_not_drawn(tmp_path):
     runs = run_folders(tmp_path, {})
     assert datasheet.copy_curve(runs, tmp_path) is None
     assert not (tmp_path / "copy_temperature.png").exists()
+
+
+def test_datasheet_without_runs_has_the_copy_bias_and_no_curves(tmp_path):
+    runs = run_folders(tmp_path, {})
+    text = datasheet.datasheet(runs, tmp_path)
+    assert "\nCopy bias\n---------\n" in text
+    assert ".. figure:: bias_startup.png" not in text and ".. figure:: copy_temperature.png" not in text
+    assert not [note for note in runs.notes if "performance table" in note]
