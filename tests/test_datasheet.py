@@ -1,6 +1,8 @@
 import importlib.util
+import math
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -11,6 +13,7 @@ datasheet = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(datasheet)
 
 CORNERS = datasheet.CORNERS
+meas = datasheet.meas
 
 
 def test_figures_of_a_log():
@@ -208,3 +211,226 @@ def test_garbled_wakeup_samples_fail(tmp_path):
                        | {"ff_3v6_125": "datasheet_wakeup_garbled.txt"})
     with pytest.raises(datasheet.GarbledInput, match="wakeup_samples.txt: line 5"):
         datasheet.wakeup_curve(runs, tmp_path)
+
+
+def test_every_row_has_a_line_in_the_performance_table(tmp_path):
+    runs = run_folders(tmp_path, {})
+    datasheet.performance(runs)
+    names = {spec["name"] for spec in runs.specs}
+    assert {"cancellation_depth", "hold_step", "wake_copy", "bias_start"} <= names
+    assert not [note for note in runs.notes if "no line in the performance table" in note]
+
+
+def test_performance_lines_of_the_copy_bias(tmp_path):
+    figures = {}
+    for corner, depth, step, wake, start in zip(CORNERS, (-31.2, -22.4, -19.6), (0.114, 0.385, 0.41),
+                                                (-87.5, -41.0, -24.8), (0.79, None, 0.66)):
+        figures[("feedthrough", corner)] = {"cancellation_depth_db": depth}
+        figures[("hold_step", corner)] = {"hold_step_mv": step}
+        figures[("wakeup", corner)] = {"wake_copy_db": wake}
+        if start is not None:
+            figures[("gm_startup", corner)] = {"gm_start_us": start}
+    rows = table_rows(datasheet.performance(run_folders(tmp_path, figures)))
+    depth = next(row for label, row in rows.items() if label.startswith("Depth of cancellation"))
+    assert depth == ["-20 or less (project)", "-31.2", "-22.4", "-19.6", "extracted core", "1", "missed at ff_3v6_125"]
+    step = next(row for label, row in rows.items() if label.startswith("Held sample after a full-scale step"))
+    assert step == ["0.39 or less (project)", "0.114", "0.385", "0.410", "extracted core", "1",
+                    "missed at ff_3v6_125"]
+    assert rows["Woken copy against one that never slept (dB)"][:4] == ["-40 or less (project)", "-87.5", "-41.0",
+                                                                        "-24.8"]
+    assert rows["Start of the copy bias, supply ramp or pd (us)"] == ["2 or less (project)", "0.79", "", "0.66",
+                                                                      "schematic", "1", "met"]
+
+
+def characterise_folders(root, bench, figures):
+    """Run folders of make characterise, from {folder name: {name: value}}, with the logs of a bench without a post."""
+    for name, values in figures.items():
+        folder = root / "characterise" / bench / "spec" / bench / name
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text("".join(f"{key} = {value}\n" for key, value in values.items()))
+
+
+COPY_BIAS = {
+    ("feedthrough", "tt_3v3_25"): {"cancellation_depth_db": -31.24, "copy_gain_db": 0.052, "copy_phase_deg": -1.61},
+    ("feedthrough", "ff_3v6_125"): {"cancellation_depth_db": -24.8, "copy_gain_db": -0.31, "copy_phase_deg": -2.87},
+    ("hold_step", "tt_3v3_25"): {"hold_step_up_mv": 0.1142, "hold_step_down_mv": -0.0981, "hold_step_mv": 0.1142},
+    ("hold_step", "ff_3v6_125"): {"hold_step_up_mv": 0.2013, "hold_step_down_mv": -0.4402, "hold_step_mv": 0.4402},
+    ("gm_startup", "tt_3v3_25"): {"gm_cell_ua": 12.0137, "gm_cell_gm_r": 0.14894, "gm_pd_high_na": 8.1e-12,
+                                  "gm_ramp_start_us": 0.665, "gm_pd_start_us": 0.0889, "gm_start_us": 0.665},
+    ("gm_startup", "ff_3v6_125"): {"gm_cell_ua": 14.644, "gm_cell_gm_r": 0.14902, "gm_pd_high_na": 4.8e-7,
+                                   "gm_ramp_start_us": 0.735, "gm_pd_start_us": 2.108, "gm_start_us": 2.108},
+    ("wakeup", "tt_3v3_25"): {"wake_copy_db": -87.52, "wake_copy_gain_db": 0.0012},
+    ("wakeup", "ff_3v6_125"): {"wake_copy_db": -24.8, "wake_copy_gain_db": -0.52},
+}
+
+
+def test_copy_bias_table_leaves_a_missing_corner_empty(tmp_path):
+    runs = run_folders(tmp_path, COPY_BIAS)
+    rows = table_rows(datasheet.copy_bias(runs))
+    assert rows["Depth of cancellation (dB)"] == ["-20 or less (project)", "-31.2", "", "-24.8", "extracted core", "1",
+                                                  "met"]
+    assert rows["Copy gain g (dB)"][1:4] == ["+0.05", "", "-0.31"]
+    assert rows["Held sample after a step of in during its hold, 0.5 to 1.3 V (mV)"][1:4] == ["+0.114", "", "+0.201"]
+    assert rows["The same, 1.3 to 0.5 V (mV)"][1:4] == ["-0.098", "", "-0.440"]
+    assert rows["Current of the cell's diode (uA)"] == ["", "12.01", "", "14.64", "schematic", "1", ""]
+    assert rows["gm of the diode times one unit resistor"][1:4] == ["0.1489", "", "0.1490"]
+    assert rows["Start from the supply ramp (us)"][1:4] == ["0.67", "", "0.73"]
+    assert rows["Start after pd falls (us)"][1:4] == ["0.09", "", "2.11"]
+    assert rows["Later of the two starts (us)"] == ["2 or less (project)", "0.67", "", "2.11", "schematic", "1",
+                                                    "missed at ff_3v6_125"]
+    assert rows["Woken copy less one that never slept (dB)"][-1] == "missed at ff_3v6_125"
+    assert "gm_startup: no run at ss_3v0_m40" in runs.missing["signoff"]
+
+
+def test_copy_bias_without_runs_keeps_its_text_and_no_table(tmp_path):
+    runs = run_folders(tmp_path, {})
+    lines = datasheet.copy_bias(runs)
+    assert lines[:2] == ["Copy bias", "---------"]
+    assert ".. list-table::" not in lines
+    for bench in ("feedthrough", "hold_step", "gm_startup", "wakeup"):
+        assert any(item.startswith(f"{bench}: no runs") for item in runs.missing["signoff"])
+
+
+def test_cancellation_adds_the_depth_to_the_raw_coupling(tmp_path):
+    figures = {key: values for key, values in COPY_BIAS.items() if key[0] == "feedthrough"}
+    figures[("feedthrough_reference", "tt_3v3_25")] = {"feedthrough_nocancel_db": -51.4}
+    figures[("feedthrough_reference", "ss_3v0_m40")] = {"feedthrough_nocancel_db": -52.2}
+    rows = table_rows(datasheet.cancellation(run_folders(tmp_path, figures)))
+    assert rows["Feedthrough computed (dB)"][:3] == ["-82.6", "", ""]
+    assert rows["``20 log |1 - g exp(-j phi)|`` (dB)"][:3] == ["-31.2", "", "-24.8"]
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_copy_against_temperature(tmp_path, swap):
+    low, high = (0.4121, -0.3668) if swap else (-0.3668, 0.4121)
+    gains = {"tt_3v3_25": (0.0049, low, 0.0312, 0.2415), "ss_3v0_m40": (high, -0.0213)}
+    temps = {"tt_3v3_25": ("-40.0", "125.0", "0.0", "25.0"), "ss_3v0_m40": ("-40.0", "125.0")}
+    figures = {}
+    for corner, values in gains.items():
+        for temp, gain in zip(temps[corner], values):
+            figures[f"{corner}_temp_{temp}"] = {"copy_gain_tran_db": gain, "copy_phase_tran_deg": -2.0 + gain,
+                                                "copy_depth_db": -25 - float(temp) / 100}
+    characterise_folders(tmp_path, "copy", figures)
+    runs = run_folders(tmp_path, {})
+    lines = datasheet.copy_temperature(runs)
+    rows = table_rows(lines)
+    assert list(rows) == ["Figure"] + [f"Depth of cancellation at {temp} C (dB)" for temp in (-40, 0, 25, 125)]
+    assert rows["Depth of cancellation at 125 C (dB)"] == ["-26.2", "-26.2", "", "schematic", "3"]
+    assert rows["Depth of cancellation at 0 C (dB)"][:3] == ["-25.0", "", ""]
+    text = " ".join(" ".join(lines).split())
+    assert "the copy gain spans -0.37 to +0.41 dB and its phase error spans -2.37 to -1.59 degrees" in text
+    assert "copy: no run at ff_3v6_125 temp=-40" in runs.missing["characterise"]
+
+
+def test_garbled_copy_run_fails(tmp_path):
+    characterise_folders(tmp_path, "copy", {"tt_3v3_25_temp_-40.0": {"copy_gain_tran_db": 0.0049,
+                                                                     "copy_depth_db": "-2x.9"}})
+    with pytest.raises(datasheet.GarbledInput, match="copy_depth_db"):
+        datasheet.copy_temperature(run_folders(tmp_path, {}))
+
+
+def test_start_time_of_an_exponential():
+    t = np.linspace(0, 2e-6, 2001)
+    cell = 10e-6 * (1 - np.exp(-t / 0.1e-6))
+    start = datasheet.start_time(t, cell, np.full_like(t, 10e-6))
+    assert start == pytest.approx(0.1e-6 * math.log(100), rel=1e-3)
+
+
+def test_start_time_is_the_last_exit_from_one_percent():
+    record = meas.read_wrdata(CASES / "gm_startup_small.txt")
+    t = record[record.scale]
+    assert datasheet.start_time(t, record["cell1"], record["cell3"]) == pytest.approx(0.696e-6, abs=1e-12)
+    assert datasheet.start_time(t, record["cell2"], record["cell3"]) == pytest.approx(1.116e-6, abs=1e-12)
+
+
+def test_start_time_of_a_cell_that_never_starts_or_never_left():
+    t = np.linspace(0, 1e-6, 11)
+    awake = np.full_like(t, 10e-6)
+    assert datasheet.start_time(t, np.zeros_like(t), awake) is None
+    assert datasheet.start_time(t, awake * 1.001, awake) is None
+    with pytest.raises(datasheet.MeasurementError, match="no current"):
+        datasheet.start_time(t, awake, np.zeros_like(t))
+
+
+STARTS = {"gm_ramp_start_us": 0.696, "gm_pd_start_us": 0.115}
+
+
+def startup_folders(tmp_path, records, figures=None):
+    runs = run_folders(tmp_path, {("gm_startup", corner): (figures or {}).get(corner, STARTS) for corner in records})
+    for corner, case in records.items():
+        if case is not None:
+            (tmp_path / "signoff" / "spec" / "gm_startup" / corner / "gm_startup.txt").write_text((CASES / case).read_text())
+    return runs
+
+
+def test_startup_record_has_the_printed_starts(tmp_path):
+    runs = startup_folders(tmp_path, {"tt_3v3_25": "gm_startup_small.txt"})
+    record = datasheet.startup_record(runs, "tt_3v3_25")
+    assert record.fall == pytest.approx(1.001e-6)
+    assert record.ramp_start == pytest.approx(0.696e-6)
+    assert record.pd_start == pytest.approx(0.115e-6)
+
+
+@pytest.mark.parametrize("figures, name", [
+    ({"gm_ramp_start_us": 0.115, "gm_pd_start_us": 0.696}, "gm_ramp_start_us"),
+    ({"gm_ramp_start_us": 0.696, "gm_pd_start_us": 0.230}, "gm_pd_start_us"),
+    ({"gm_ramp_start_us": 0.696, "gm_pd_start_us": 0.0588}, "gm_pd_start_us"),
+])
+def test_startup_record_that_disagrees_with_its_run_fails(tmp_path, figures, name):
+    runs = startup_folders(tmp_path, {"tt_3v3_25": "gm_startup_small.txt"}, {"tt_3v3_25": figures})
+    with pytest.raises(datasheet.GarbledInput, match=name):
+        datasheet.startup_record(runs, "tt_3v3_25")
+
+
+@pytest.mark.parametrize("case, match", [("gm_startup_garbled.txt", "line 41"), ("gm_startup_no_awake.txt", "cell3"),
+                                         ("empty.txt", "empty")])
+def test_garbled_startup_record_fails(tmp_path, case, match):
+    runs = startup_folders(tmp_path, {"tt_3v3_25": case})
+    with pytest.raises(datasheet.MeasurementError, match=match):
+        datasheet.startup_record(runs, "tt_3v3_25")
+
+
+def test_startup_curve_names_a_dead_cell_and_a_missing_corner(tmp_path):
+    runs = startup_folders(tmp_path, {"tt_3v3_25": "gm_startup_small.txt", "ff_3v6_125": "gm_startup_dead.txt"},
+                           {"ff_3v6_125": {"gm_ramp_start_us": 0.696}})
+    block = datasheet.startup_curve(runs, tmp_path)
+    assert (tmp_path / "bias_startup.png").stat().st_size > 0
+    caption = " ".join(" ".join(block).split())
+    assert "cut at 25 uA, below the peaks of up to 30 uA" in caption
+    assert "at the end of the record at ff_3v6_125 (pd)" in caption
+    assert "No record was found at ss_3v0_m40" in caption
+    assert "gm_startup: no runs" not in " ".join(runs.missing["signoff"])
+    assert "gm_startup: no run at ss_3v0_m40" in runs.missing["signoff"]
+
+
+def test_startup_curve_without_records_is_not_drawn(tmp_path):
+    runs = startup_folders(tmp_path, {"tt_3v3_25": None})
+    assert datasheet.startup_curve(runs, tmp_path) is None
+    assert not (tmp_path / "bias_startup.png").exists()
+    assert any(item.startswith("gm_startup: no record") for item in runs.missing["signoff"])
+
+
+def test_copy_curve(tmp_path):
+    characterise_folders(tmp_path, "copy", {
+        f"{corner}_temp_{temp}": {"copy_gain_tran_db": 0.1, "copy_phase_tran_deg": -2.0, "copy_gain_db": 0.2,
+                                  "copy_phase_deg": -1.7} for corner in CORNERS[:2] for temp in ("-40.0", "125.0")})
+    runs = run_folders(tmp_path, {})
+    block = datasheet.copy_curve(runs, tmp_path)
+    assert block[0] == ".. figure:: copy_temperature.png"
+    assert (tmp_path / "copy_temperature.png").stat().st_size > 0
+    assert "No run was found at ff_3v6_125, so it has no curve." in " ".join(" ".join(block).split())
+    assert "copy: no run at ff_3v6_125" in runs.missing["characterise"]
+
+
+def test_copy_curve_without_runs_is_not_drawn(tmp_path):
+    runs = run_folders(tmp_path, {})
+    assert datasheet.copy_curve(runs, tmp_path) is None
+    assert not (tmp_path / "copy_temperature.png").exists()
+
+
+def test_datasheet_without_runs_has_the_copy_bias_and_no_curves(tmp_path):
+    runs = run_folders(tmp_path, {})
+    text = datasheet.datasheet(runs, tmp_path)
+    assert "\nCopy bias\n---------\n" in text
+    assert ".. figure:: bias_startup.png" not in text and ".. figure:: copy_temperature.png" not in text
+    assert not [note for note in runs.notes if "performance table" in note]
