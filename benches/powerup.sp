@@ -27,8 +27,8 @@ set numdgt=15
 
 save v(clk) v(avdd) v(out)
 
-* reltol 1e-5 with a 0.5 ns step limit, as in the transfer bench
-option reltol=1e-5 vntol=1e-7 abstol=1e-13
+* reltol 2e-6 with a 0.5 ns step limit, so that the settled samples at tt stay within the reader's 0.1 mV
+option reltol=2e-6 vntol=1e-7 abstol=1e-13
 tran 0.5n 22u
 wrdata powerup.txt v(clk) v(avdd) v(out)
 .endc

@@ -434,6 +434,12 @@ away from a run with 10 ps steps at reltol 1e-5, and at reltol 1e-4 it still sca
 0.2 mV from sample to sample. The transfer, step and powerup benches run at reltol 1e-5 with a
 0.5 ns step limit, which agrees with the 10 ps run within 0.03 mV.
 
+With the copy bias, the powerup bench at tt and reltol 1e-5 left its settled held samples
+scattering by 0.111 mV over the last 40, above the 0.1 mV that its reader takes as settled, so
+``make characterise`` printed no settling time there. At reltol 2e-6 (``signoff sim`` of the deck
+at tt, 431 s of one thread) the samples settle, and the bench reads 1.65 us, as before the copy
+bias. The powerup bench now runs at 2e-6.
+
 Repeated times in wrdata records
 --------------------------------
 
