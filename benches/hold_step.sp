@@ -7,7 +7,7 @@ vdd avdd 0 {vdd}
 vclk clkdrv 0 pulse({vdd} 0 25n 1n 1n 24n 50n)
 
 * both steps fall in the middle of the second hold, which the rising edge at 100.5 ns closes;
-* a step after two clocks reads within 10 nV of one after twenty at the three corners
+* a step after two clocks reads within 0.1 uV of one after twenty at tt and ff
 .param tstep=87.5n
 
 * step up, beside a circuit held at 0.5 V
