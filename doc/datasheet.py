@@ -1486,9 +1486,10 @@ def copy_bias(runs):
         "mirrored from the constant 10 uA of ibias, gm x RS would move with mobility, threshold and the",
         "resistor corner, and the copy gain and the depth of cancellation with it. The tails of the three",
         "stages are therefore taken from a constant-gm cell (wurch_gm), a beta multiplier whose diode's gm",
-        "is set by eight units of the chain's res_high_po resistor. Each pair runs at the current density of",
-        "that diode, so its gm x RS is a ratio of device widths and unit counts. The cell is cascoded so that",
-        "its gm x R holds over the supply.",
+        "is set by eight units of the chain's res_high_po resistor. The PMOS pairs run at the current",
+        "density of that diode, so their gm x RS is a ratio of device widths and unit counts. The NMOS pair",
+        "of the second stage takes the same current, so its gm x RS follows the resistors too, but moves",
+        "with the ratio of the two mobilities. The cell is cascoded so that its gm x R holds over the supply.",
     ) + paragraph(
         "The cell's current moves with mobility and sheet resistance, and a load that carried it would move",
         "its DC level and take the headroom of the stage that follows. Each load node therefore has a",

@@ -467,8 +467,10 @@ The copy's gain is the product of RL / (RS + 2 / gm) over three stages, and with
 from the constant ibias each gm x RS moved by about 25 % each way over the corners, so the copy
 gain read +1.14 dB at ss and -1.28 dB at ff. The tails of all three stages now come from a
 constant-gm cell (``wurch_gm``), a beta multiplier whose gm is set by eight units of the chain's
-own res_high_po resistor. Each stage's pair runs at the current density of the cell's diode, so
-its gm x RS is a ratio of device widths and unit counts.
+own res_high_po resistor. The PMOS pairs run at the current density of the cell's diode, so
+their gm x RS is a ratio of device widths and unit counts. The second stage's NMOS pair takes the
+same current, so its gm x RS also follows the resistors but moves with the ratio of the two
+mobilities.
 
 A constant gm alone moves every load's drop with the cell's current, which spans 0.73 to 1.46
 times its tt value over the corners and crossings. Each load node therefore gets a make-up
