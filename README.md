@@ -23,8 +23,8 @@ Section II.B, adapted to bulk CMOS with 5 V devices.
 ## Results
 
 The figures below come from `signoff run signoff/wurch.toml` and `signoff run
-signoff/wurch_core.toml` in the clean-clone CI run of 9572dcd (section "Continuous
-integration"). In every bench the core (gates, clock sharpener, hold capacitor and buffer) is
+signoff/wurch_core.toml` in the clean-clone CI runs of 9572dcd and 4fcf64f, which printed the same figures (section
+"Continuous integration"). In every bench the core (gates, clock sharpener, hold capacitor and buffer) is
 Magic's extraction of the drawn layout, with capacitance only and parallel fingers merged, and
 the copy chain, its bias and the wire estimates of `cells/wurch_wires.spice` outside the core are
 the schematic. signoff's own table calls such a row "met on the schematic", because part of its
@@ -263,7 +263,7 @@ took 447 s at tt and 489 s at ss, feedthrough 53 s and feedthrough_reference 114
 "Merged extraction and the SFDR scatter").
 
 signoff reruns a fault's row at each corner one after another on one thread, and runs the faults
-side by side. In the CI run below each planted fault was caught at every corner:
+side by side. In the CI run of 9572dcd each planted fault was caught at every corner:
 
 | Fault | Caught by (tt / ss / ff) | Wall time for its three corners |
 |---|---|---|
@@ -279,7 +279,7 @@ side by side. In the CI run below each planted fault was caught at every corner:
 ## Continuous integration
 
 `.ci/run` was run on a clean clone with an empty HOME on 8 cores, with no other simulation on the
-machine for the last two runs.
+machine for the last three runs.
 
 | Commit | Wall time | CPU time | Result |
 |---|---|---|---|
@@ -287,10 +287,14 @@ machine for the last two runs.
 | e7a6624 (power-down) | 83.9 min | 374 min | exit 0, SIGNOFF PASS on both configurations, 7 of 7 planted faults caught |
 | 1609c5d (copy bias, merged extraction) | 27.9 min | 145 min | exit 0, SIGNOFF PASS on both configurations, 8 of 8 planted faults caught |
 | 9572dcd (the same with the resized pairs' n-well junctions) | 24.0 min | 117 min | exit 0, SIGNOFF PASS on both configurations, 8 of 8 planted faults caught |
+| 4fcf64f (the same circuit, with the datasheet and documents of this landing) | 30.1 min | 149 min | exit 0, SIGNOFF PASS on both configurations, 8 of 8 planted faults caught |
 
-In the last run `signoff run signoff/wurch.toml` took 12.2 minutes for its rows and 11.0 for its
-faults, whose longest path was copy_pair_swapped_in_model rerunning the model_feedthrough bench
-at the three corners. The aim of 30 minutes is met. The first two runs had other work on the
+In the run of 9572dcd `signoff run signoff/wurch.toml` took 12.2 minutes for its rows and 11.0 for
+its faults, and in the run of 4fcf64f 15.7 and 13.6, whose longest path was again
+copy_pair_swapped_in_model rerunning the model_feedthrough bench at the three corners. The two
+runs simulated the same circuit and printed the same figures, and the same work took about a
+quarter more CPU and wall time in the later run, for a cause that was not looked into. The aim of 30
+minutes is met in the one and missed by 0.1 minutes in the other. The first two runs had other work on the
 machine, signoff's own extraction of the core and the model fault on the whole model bench.
 
 ## Model
