@@ -11,7 +11,7 @@ SAMPLE_BEFORE = 0.5e-9
 
 
 def hold_errors(t, clock, source, stepped, reference, rising, name):
-    """Error of the sample whose hold the step fell in, and of the sample one clock earlier."""
+    """Error of the sample whose hold the step fell in, against the reference."""
     instant = meas.single_edge(t, source, rising, name)
     rises = meas.rising_edges(t, clock)
     falls = meas.falling_edges(t, clock)
@@ -23,8 +23,7 @@ def hold_errors(t, clock, source, stepped, reference, rising, name):
     opened = falls[(falls > earlier[-1]) & (falls < instant)]
     if opened.size == 0 or instant > closing[0] - SAMPLE_BEFORE:
         raise MeasurementError(f"{name} steps at {instant:.6g} s, outside the hold before the sample")
-    before, error = held_error(t, [earlier[-1], closing[0]], stepped, reference)
-    return float(error), float(before)
+    return float(held_error(t, closing[:1], stepped, reference)[0])
 
 
 def main():
@@ -32,13 +31,12 @@ def main():
     names = ["v(clk1)", "v(in1)", "v(in3)", "v(out1)", "v(out2)", "v(out3)", "v(out4)"]
     record = meas.read_wrdata(run / "hold_step.txt", names)
     t, clock = record[record.scale], record["v(clk1)"]
-    up, up_before = hold_errors(t, clock, record["v(in1)"], record["v(out1)"], record["v(out2)"], True, "in1")
-    down, down_before = hold_errors(t, clock, record["v(in3)"], record["v(out3)"], record["v(out4)"], False, "in3")
+    up = hold_errors(t, clock, record["v(in1)"], record["v(out1)"], record["v(out2)"], True, "in1")
+    down = hold_errors(t, clock, record["v(in3)"], record["v(out3)"], record["v(out4)"], False, "in3")
 
     print(f"hold_step_up_mv = {up * 1e3:.4f}")
     print(f"hold_step_down_mv = {down * 1e3:.4f}")
     print(f"hold_step_mv = {meas.largest_magnitude([up, down]) * 1e3:.4f}")
-    print(f"hold_step_before_mv = {meas.largest_magnitude([up_before, down_before]) * 1e3:.4f}")
 
 
 if __name__ == "__main__":

@@ -28,24 +28,24 @@ def columns(case):
     return record[record.scale], [record[name] for name in list(record)[1:]]
 
 
-@pytest.mark.parametrize("case, up, down, worst, before", [
-    ("hold_step_up_larger.txt", 0.31, -0.12, 0.31, 0.004),
-    ("hold_step_down_larger.txt", 0.12, -0.31, 0.31, 0.004),
-    ("hold_step_signs_swapped.txt", -0.31, 0.12, 0.31, 0.0),
+@pytest.mark.parametrize("case, up, down, worst", [
+    ("hold_step_up_larger.txt", 0.31, -0.12, 0.31),
+    ("hold_step_down_larger.txt", 0.12, -0.31, 0.31),
+    ("hold_step_signs_swapped.txt", -0.31, 0.12, 0.31),
 ])
-def test_post_prints_known_errors(tmp_path, case, up, down, worst, before):
+def test_post_prints_known_errors(tmp_path, case, up, down, worst):
     result, figures = post(tmp_path, case)
     assert result.returncode == 0, result.stderr
     assert figures["hold_step_up_mv"] == pytest.approx(up, abs=1e-4)
     assert figures["hold_step_down_mv"] == pytest.approx(down, abs=1e-4)
     assert figures["hold_step_mv"] == pytest.approx(worst, abs=1e-4)
-    assert figures["hold_step_before_mv"] == pytest.approx(before, abs=1e-4)
+    assert sorted(figures) == ["hold_step_down_mv", "hold_step_mv", "hold_step_up_mv"]
 
 
-def test_errors_of_the_closing_and_the_earlier_sample():
+def test_error_of_the_closing_sample():
     t, (clock, rise, fall, up, low, down, high) = columns("hold_step_up_larger.txt")
-    assert hold_errors(t, clock, rise, up, low, True, "in1") == pytest.approx((0.31e-3, 2e-6), abs=1e-12)
-    assert hold_errors(t, clock, fall, down, high, False, "in3") == pytest.approx((-0.12e-3, -4e-6), abs=1e-12)
+    assert hold_errors(t, clock, rise, up, low, True, "in1") == pytest.approx(0.31e-3, abs=1e-12)
+    assert hold_errors(t, clock, fall, down, high, False, "in3") == pytest.approx(-0.12e-3, abs=1e-12)
 
 
 @pytest.mark.parametrize("case, message", [

@@ -214,7 +214,7 @@ Corners are tt_3v3_25, ss_3v0_m40 (resistors and capacitors high) and ff_3v6_125
 | `powerdown` | whole circuit awake for 4 clocks, then pd high with clk running and the 1.09375 MHz input on, ibias fed from a supply of its own; avdd current averaged over the whole clocks from 0.5 us after pd rises | `powerdown_ua`, `powerdown_out_mv`, `powerdown_phi_v`, `powerdown_ibias_shift_mv` |
 | `wakeup` | two whole circuits on one 1.09375 MHz source, one starting from its operating point in power-down with pd falling at 100.5 ns, one that never slept; held samples to 2.6 us | `wakeup_us` (pd falling to the first held sample from which every later one is within half an LSB of the other circuit), `wakeup_samples`, `wakeup_settled` (0, and no `wakeup_us`, when the samples never settle inside the record), `wakeup_last_error_mv`, `wake_copy_db` (the woken circuit's inb less the other's, tone fitted from 1 us after pd falls, in dB of the latter), `wake_copy_gain_db` |
 | `gm_startup` | the constant-gm cell and the bias alone, three times: from a 1 us ramp of avdd and the reference, from pd falling after an operating point in power-down, and never asleep | `gm_start_us` (the later of the two starts, each the cell's last exit from 1 % of the cell that never slept, the ramp timed from its start and pd from its fall), `gm_cell_ua`, `gm_cell_gm_r` (the diode's gm times one unit resistor), `gm_pd_high_na` |
-| `hold_step` | four whole circuits: in steps from 0.5 to 1.3 V, and in another from 1.3 to 0.5 V, in the middle of the second hold, beside circuits left at the level before the step | `hold_step_up_mv`, `hold_step_down_mv`, `hold_step_mv` (larger magnitude), `hold_step_before_mv` |
+| `hold_step` | four whole circuits: in steps from 0.5 to 1.3 V, and in another from 1.3 to 0.5 V, in the middle of the second hold, beside circuits left at the level before the step | `hold_step_up_mv`, `hold_step_down_mv`, `hold_step_mv` (larger magnitude) |
 | `supply_rejection` | whole circuit with 10 mV of 9.53125 MHz ripple on avdd, in at 0.9 V, clk held low after 450 ns of track, beside a circuit on a quiet supply whose traces are subtracted | `supply_rejection_out_db`, `supply_rejection_hold_db`, `supply_rejection_track_db`, `supply_rejection_null_db` |
 | `copy` | copy chain alone, 150 fF on inb and inbt | copy gain and phase (small signal and full scale), `copy_depth_db`, each stage's load current, chain current |
 | `track` | the core with ideal copies on inb and inbt | phi fall, skew, pedestals, bandwidth, droop |
@@ -246,7 +246,7 @@ shared, and the feedthrough bench took 23 s then against 38 s now. The sim bench
 | model | 142 s | 3 |
 | model_feedthrough | 109 s | 3, and 3 more for the fault copy_pair_swapped_in_model |
 | wakeup (copy bias, 2.6 us) | 70 s | 3, and 3 more for the fault bias_start_up_removed |
-| step | 54 s | 3, and 3 more for the fault cascode_on_filter |
+| step (copy bias) | 136 s | 3, and 3 more for the fault cascode_on_filter |
 | feedthrough (copy bias) | 38 s | 33 (30 mismatch samples), and 6 more for two faults |
 | feedthrough_reference | 32 s | 3 |
 | hold_step (copy bias) | 12 s | 3 |
@@ -257,6 +257,11 @@ shared, and the feedthrough bench took 23 s then against 38 s now. The sim bench
 | gm_startup (copy bias) | 6 s | 3 |
 | bandwidth | 3 s | 3, and 3 for the core |
 | copy (copy bias) | 3 s | none (`make crossings` and `make characterise`) |
+
+The step bench, which catches the fault cascode_on_filter, took 54 s before the copy bias and
+136 s now, over the aim of 2 minutes a corner for a fault's bench. A lead-in of 2 clocks in place
+of 10 saved only 8 s and moved the held errors by up to 0.5 uV, so the deck was left as it is. The
+fault's three corners run beside the longer model fault and do not set the CI time.
 
 ss is the slowest corner. On signoff's own extraction of the same core, one finger a device, sim
 took 447 s at tt and 489 s at ss, feedthrough 53 s and feedthrough_reference 114 s (design notes,
