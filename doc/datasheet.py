@@ -31,7 +31,6 @@ RUNS = {
 RUN_NUMBERS = {name: str(number) for number, name in enumerate(RUNS, 1)}
 
 SAMPLE_RATE = 20e6
-HOLD_PHASE = 25e-9
 HALF_LSB_MV = 0.39
 WAKEUP_AXIS_MV = 2.0
 LSB_MV = 0.78
@@ -986,9 +985,10 @@ def droop_curve(runs, doc):
     axes.legend(fontsize=8)
     save(figure, doc / "droop_temperature.png")
     return figure_block("droop_temperature.png", "Droop against temperature", (
-        "Droop of the hold node over a 25 ns hold, the larger of in at 0.5 and 1.3 V, extracted core, each "
-        "corner's transistors and supply at every temperature. Made by doc/datasheet.py from the droop runs of "
-        "make characterise."))
+        "Slope of the hold node from 5 to 24 ns after the end of clk's 1 ns fall at its source, the larger of in "
+        "at 0.5 and 1.3 V, extracted core, each corner's transistors and supply at every temperature. Most of it "
+        "is the hold node still settling from the hold edge, which slows when hot, and a small part is junction "
+        "leakage (`Junction leakage`_). Made by doc/datasheet.py from the droop runs of make characterise."))
 
 
 def copy_curve(runs, doc):
@@ -1196,7 +1196,10 @@ def layout(runs):
 
 
 def converter_use(runs):
-    lines = heading("Use in a converter", "-")
+    lines = heading("Use in a converter", "-") + paragraph(
+        "Held samples are read from out at the end of the hold, 0.5 ns before clk rises. Earlier in the hold,",
+        "out is still settling from the hold edge.",
+    )
 
     transfer = [
         figure_line(runs, "characterise", "transfer", "transfer_gain", "Gain, out against in", "{:.4f}"),
@@ -1396,27 +1399,21 @@ def cancellation(runs):
 def leakage(runs):
     lines = heading("Junction leakage", "~") + paragraph(
         "In bulk CMOS every diffusion on the hold node is a junction to the substrate or to a well, and its",
-        "leakage adds droop when hot. The droop bench holds in at 0.5 and 1.3 V and fits the slope of the",
-        "hold node from 5 to 24 ns after the hold edge.",
+        "leakage adds droop when hot. The droop bench holds in at 0.5 and 1.3 V, and the slope is fitted from",
+        "5 to 24 ns after the end of clk's 1 ns fall, 0.5 ns after clk crosses half the supply at the pin. Over",
+        "this window the hold node is still settling from the hold edge, and that settling, which slows when",
+        "hot, sets most of the figure. Junction leakage is a small part of it, and the figure grows steeply if",
+        "the window starts earlier.",
         "The curve is under `Droop against temperature`_." if "Droop against temperature" in runs.drawn else None,
     )
     temps = sorted({temp for corner in CORNERS for temp, _ in droop_points(runs, corner)})
     lines += figure_table([figure_line(runs, "characterise", "droop", "droop_uv_per_ns", f"Droop at {temp:g} C (uV/ns)",
                                        "{:.2f}", at=(("temp", temp),)) for temp in temps])
     typical = droop_points(runs, "tt_3v3_25")
-    hot = {corner: runs.value("signoff", "droop", "droop_uv_per_ns", Point(corner, (("temp", 125.0),)))
-           for corner in CORNERS}
-    hot = {corner: value for corner, value in hot.items() if value is not None}
-    rise = worst = None
     if len(typical) > 1:
-        rise = (f"At tt_3v3_25 droop rises from {typical[0][1]:.2f} uV/ns at {typical[0][0]:g} C to "
-                f"{typical[-1][1]:.2f} uV/ns at {typical[-1][0]:g} C.")
-    if hot:
-        corner = max(hot, key=hot.get)
-        worst = (f"The largest droop at 125 C in the sign-off, {hot[corner]:.2f} uV/ns at {corner}, moves the held "
-                 f"sample by {hot[corner] * HOLD_PHASE * 1e6:.2f} mV over the 25 ns hold phase, against half an "
-                 f"LSB of {HALF_LSB_MV} mV.")
-    return lines + paragraph(rise, worst)
+        lines += paragraph(f"At tt_3v3_25 droop rises from {typical[0][1]:.2f} uV/ns at {typical[0][0]:g} C to "
+                           f"{typical[-1][1]:.2f} uV/ns at {typical[-1][0]:g} C.")
+    return lines
 
 
 def thick_gates(runs):
@@ -1468,7 +1465,10 @@ def rate_and_bias(runs):
                                 f"Supply current, ibias {current:g} uA (mA)", "{:.3f}"))
         rows.append(figure_line(runs, "characterise", "ibias", f"f3db_{tag}ua_mhz",
                                 f"Track bandwidth, ibias {current:g} uA (MHz)", "{:.0f}"))
-    lines += figure_table(rows)
+    lines += figure_table(rows) + paragraph(
+        "Feedthrough and the copy are signed off at an ibias of 10 uA alone. The other rows give supply",
+        "current and track bandwidth only, and at 20 uA the cancellation fails.",
+    )
     point = Point("tt_3v3_25")
     half = [runs.value("characterise", "ibias", name, point)
             for name in ("idd_10ua_ma", "idd_5ua_ma", "f3db_10ua_mhz", "f3db_5ua_mhz")] if rows else []

@@ -407,3 +407,9 @@ project on the extracted core.
      - medium
      - The fixes of C2.
      - The README's CPU table and the clean-clone CI time.
+   * - N3
+     - The droop window named no edge, settling was shown as junction leakage, nothing said when
+       out may be read or that the cancellation holds at 10 uA only.
+     - medium
+     - Words in the datasheet and README.
+     - Documents only.

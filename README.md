@@ -205,7 +205,7 @@ Corners are tt_3v3_25, ss_3v0_m40 (resistors and capacitors high) and ff_3v6_125
 | `sim_9m5` | the same at 9.53125 MHz | `sfdr_dbc` |
 | `feedthrough` | whole circuit, clk held low after one track phase, 9.53125 MHz at 0.8 Vpp, and an .ac run in hold as a cross-check with the hold node held at its level at the end of the transient | `feedthrough_db`, `feedthrough_out_db`, `feedthrough_ac_db`, `feedthrough_ac_hold_v`, `copy_gain_db`, `copy_phase_deg`, `cancellation_depth_db` (20 log10 abs(1 - g exp(-j phi)) from the copy's gain and phase) |
 | `feedthrough_reference` | the same stimulus on a core whose cancelling input sits on mid-rail, and a whole circuit on a DC input as the null case | `feedthrough_nocancel_db`, `feedthrough_floor_db` |
-| `droop` | in at 0.5 V and 1.3 V, one hold edge, slope of hold 5 to 24 ns after it; a lone 1 pF capacitor is the null case | `droop_uv_per_ns` (larger magnitude), `droop_null_uv_per_ns` |
+| `droop` | in at 0.5 V and 1.3 V, one hold edge, slope of hold 5 to 24 ns after the end of clk's fall at its source; a lone 1 pF capacitor is the null case | `droop_uv_per_ns` (larger magnitude), `droop_null_uv_per_ns` |
 | `bandwidth` | AC from the source to out, clk held high, in at 0.9 V | `f3db_mhz` |
 | `bandwidth` of `signoff/wurch_core.toml` | the core alone from a 50 ohm source, clk high through 200 ohm, 20 uA from ibuf and 120 uA from icascode, inb and inbt at half the supply through 300 ohm, 1 pF on out | `f3db_mhz` |
 | `model` | command `model/agreement.py`: block runs on the extracted core (couplings of the off gates and the copy at 9.53125 MHz, tracking and hold capacitance, turn-off instant, pedestal, leakage and buffer over 0.3 to 1.5 V, and a wake-up on a DC input), the fitted table, the model on the feedthrough stimulus and the 1.09375 MHz record, and the feedthrough deck on transistors | `feedthrough_model_db`, `feedthrough_transistor_db`, `feedthrough_error_db`, `sfdr_model_dbc`, and the main parameters |
