@@ -986,9 +986,9 @@ def droop_curve(runs, doc):
     save(figure, doc / "droop_temperature.png")
     return figure_block("droop_temperature.png", "Droop against temperature", (
         "Slope of the hold node from 5 to 24 ns after the end of clk's 1 ns fall at its source, the larger of in "
-        "at 0.5 and 1.3 V, extracted core, each corner's transistors and supply at every temperature. Most of it "
-        "is the hold node still settling from the hold edge, which slows when hot, and a small part is junction "
-        "leakage (`Junction leakage`_). Made by doc/datasheet.py from the droop runs of make characterise."))
+        "at 0.5 and 1.3 V, extracted core, each corner's transistors and supply at every temperature. What this "
+        "window sees is under `Junction leakage`_. Made by doc/datasheet.py from the droop runs of make "
+        "characterise."))
 
 
 def copy_curve(runs, doc):
