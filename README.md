@@ -284,7 +284,7 @@ side by side. In the CI run of 9572dcd each planted fault was caught at every co
 ## Continuous integration
 
 `.ci/run` was run on a clean clone with an empty HOME on 8 cores, with no other simulation on the
-machine for the last five runs.
+machine for the last six runs.
 
 | Commit | Wall time | CPU time | Result |
 |---|---|---|---|
@@ -295,14 +295,15 @@ machine for the last five runs.
 | 4fcf64f (the same circuit, with the datasheet and documents of this landing) | 30.1 min | 149 min | exit 0, SIGNOFF PASS on both configurations, 8 of 8 planted faults caught |
 | 2bc78ae (the same circuit, hold_step without its figure from before the step) | 29.1 min | 148 min | exit 0, SIGNOFF PASS on both configurations, 8 of 8 planted faults caught; clone beside the project, `CI=true`, HOME as set |
 | 30eaaa7 (the same circuit, with the datasheet's words on the droop window, reading out and ibias) | 23.1 min | 116 min | exit 0, SIGNOFF PASS on both configurations, 8 of 8 planted faults caught; clone beside the project, `CI=true`, empty HOME |
+| a4da14b (the same, with the droop curve's caption shortened) | 20.8 min | 102 min | exit 0, SIGNOFF PASS on both configurations, 8 of 8 planted faults caught; clone beside the project, `CI=true`, HOME as set |
 
 In the run of 9572dcd `signoff run signoff/wurch.toml` took 12.2 minutes for its rows and 11.0 for
 its faults, and in the run of 4fcf64f 15.7 and 13.6, whose longest path was again
 copy_pair_swapped_in_model rerunning the model_feedthrough bench at the three corners. The two
 runs simulated the same circuit and printed the same figures, and the same work took about a
 quarter more CPU and wall time in the later run, for a cause that was not looked into. The aim of 30
-minutes is met in the one and missed by 0.1 minutes in the other, and the runs of 2bc78ae and
-30eaaa7 took 29.1 and 23.1 minutes. The first two runs had other work on the
+minutes is met in the one and missed by 0.1 minutes in the other, and the runs of 2bc78ae,
+30eaaa7 and a4da14b took 29.1, 23.1 and 20.8 minutes. The first two runs had other work on the
 machine, signoff's own extraction of the core and the model fault on the whole model bench.
 
 ## Model
